@@ -3,25 +3,34 @@
 .param thigh={tclk/2-tgap-tedge}
 .param nsettle=30 nafter=20
 .param tstep={(nsettle+1)*tclk+200n}
+.param tgm={(nsettle+nafter+1)*tclk}
 
-* Supply, bias, references
+* Supply and references
 VDD vdd 0 {vdd}
-VCMR vcm 0 0.9
-IBB vdd ibias_b 10u
-IBH vdd ibias_h 10u
+VRP refp 0 1.3
+VRN refn 0 0.5
 
-* Trim at mid code, 7.25 uA into each drain
-ITPB vdd dinp_b 7.25u
-ITNB vdd dinn_b 7.25u
-ITPH vdd dinp_h 7.25u
-ITNH vdd dinn_h 7.25u
+* Bias, VCM and VCMX from a bias_gen for each amplifier, trim currents from trim_dac at code 32
+XBB vdd 0 refp refn vcm_b vcmx_b ibias_b ib2_b itrim_b bias_gen
+XBH vdd 0 refp refn vcm_h vcmx_h ibias_h ib2_h itrim_h bias_gen
+XTB vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 itrim_b dinp_b dinn_b trim_dac
+XTH vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 itrim_h dinp_h dinn_h trim_dac
+RT5 vdd trim5 1k
+RT4 trim4 0 1k
+RT3 trim3 0 1k
+RT2 trim2 0 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+XIB2B ib2_b ib2_b 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second OTA's bias diode
+XIB2H ib2_h ib2_h 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Inputs at the VCMX operating point through 1 kOhm
-VIC vicm 0 0.72
-RIPB vicm inp_b 1k
-RINB vicm inn_b 1k
-RIPH vicm inp_h 1k
-RINH vicm inn_h 1k
+* Inputs at VCMX through 1 kOhm, the held amplifier's stepped 1 mV apart for its transconductance
+RIPB vcmx_b inp_b 1k
+RINB vcmx_b inn_b 1k
+VGP inp_hs vcmx_h PWL(0 0 {tgm} 0 {tgm+tedge} 0.5m)
+VGN inn_hs vcmx_h PWL(0 0 {tgm} 0 {tgm+tedge} -0.5m)
+RIPH inp_hs inp_h 1k
+RINH inn_hs inn_h 1k
 
 * Clocked phases
 VP1 p1s 0 PULSE(0 {vdd} {tgap} {tedge} {tedge} {thigh} {tclk})
@@ -43,7 +52,8 @@ RH1B h1bs h1b 50
 RH2 h2s h2 50
 RH2B h2bs h2b 50
 
-* Outputs forced at VCM, then stepped 100 mV apart on each side
+* Outputs forced at 0.9 V, then stepped 100 mV apart on each side
+* The forcing sources break the output loop to read its current.
 VOPB outp_b 0 PWL(0 0.9 {tstep} 0.9 {tstep+tedge} 1.0)
 VONB outn_b 0 PWL(0 0.9 {tstep} 0.9 {tstep+tedge} 0.8)
 VOPH outp_h 0 PWL(0 0.9 {tstep} 0.9 {tstep+tedge} 1.0)
@@ -60,8 +70,8 @@ RSH cmc_h cmr 1g
 VCMC cmr 0 0.65
 
 * Boosted and held amplifiers with the p1 output load
-XBOOST vdd 0 inp_b inn_b outp_b outn_b vcm ibias_b dinp_b dinn_b p1 p1b p2 p2b cmo_b cmc_b ota1
-XHELD vdd 0 inp_h inn_h outp_h outn_h vcm ibias_h dinp_h dinn_h h1 h1b h2 h2b cmo_h cmc_h ota1
+XBOOST vdd 0 inp_b inn_b outp_b outn_b vcm_b ibias_b dinp_b dinn_b p1 p1b p2 p2b cmo_b cmc_b ota1
+XHELD vdd 0 inp_h inn_h outp_h outn_h vcm_h ibias_h dinp_h dinn_h h1 h1b h2 h2b cmo_h cmc_h ota1
 XCLPB outp_b 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCLNB outn_b 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCLPH outp_h 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
@@ -75,7 +85,7 @@ set num_threads=1
 let tclk = 976.5625e-9
 let nsettle = 30
 let nafter = 20
-let tend = (nsettle + nafter + 1) * tclk
+let tend = (nsettle + nafter + 3) * tclk
 tran 1n $&tend 0 10n
 
 * Sample at the end of p2, one clock before the step and at the last clock
@@ -101,7 +111,16 @@ let dih = abs(((iph1 - inh1) - (iph0 - inh0)) / 2)
 let rout_boost = 0.1 / dib
 let rout_plain = 0.1 / dih
 let rout_ratio = rout_boost / rout_plain
-let gm1 = @m.xheld.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+
+* Transconductance of the held amplifier from its 1 mV input step
+let tg = (nsettle + nafter + 3) * tclk - 3e-9
+meas tran iph2 find i(VOPH) at=$&tg
+meas tran inh2 find i(VONH) at=$&tg
+if iph2 eq 0
+  echo "boost_step: a current measure failed"
+  quit 1
+end
+let gm1 = abs((iph2 - inh2) - (iph1 - inh1)) / 1e-3
 let plain_gain_db = 20 * log10(gm1 * rout_plain)
 let boost_ratio = rout_ratio
 echo "rout_plain_ohm = $&rout_plain"

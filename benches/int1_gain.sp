@@ -1,63 +1,72 @@
 * First integrator effective DC gain
-.param tclk=976.5625n nstart=4 nramp=8
-.param tramp={nstart*tclk+tclk/2+100n}
-.param thold={(nstart+nramp)*tclk+tclk/2+100n}
+.param tclk=976.5625n tstart=4u nstart=8 nramp=8
+.param sensor_offset=0
+.param tramp={tstart+nstart*tclk+tclk/2+100n}
+.param thold={tstart+(nstart+nramp)*tclk+tclk/2+100n}
 * The clock and the clocks before the hold, handed to the control block
 .csparam tclk = {tclk}
+.csparam tstart = {tstart}
 .csparam nfirst = {nstart+nramp}
 
-* Supply and references
-* Every source is up within the first p1. A reference still rising on p2 integrates
-* about 0.2 V of differential charge before the OTA works, which moves both levels.
-VDD vdd 0 PWL(0 0 200n {vdd})
-VCMR vcm 0 PWL(0 0 200n 0.9)
-VCMX vcmx 0 PWL(0 0 200n 0.744)
-VRP refp 0 PWL(0 0 200n 1.3)
-VRN refn 0 PWL(0 0 200n 0.5)
+* Supply and references, ramped together over 1 us
+VDD vdd 0 PWL(0 0 1u {vdd})
+VRP refp 0 PWL(0 0 1u 1.3)
+VRN refn 0 PWL(0 0 1u 0.5)
 
-* Bias and trim currents of bias_gen and trim_dac at tt, code 32
-IBU vdd ibias_u PWL(0 0 200n 9.9u)
-IBD vdd ibias_d PWL(0 0 200n 9.9u)
-ITPU vdd dinp_u PWL(0 0 200n 7.3u)
-ITNU vdd dinn_u PWL(0 0 200n 7.3u)
-ITPD vdd dinp_d PWL(0 0 200n 7.3u)
-ITND vdd dinn_d PWL(0 0 200n 7.3u)
+* Bias, VCM and VCMX from a bias_gen for each level, trim currents from trim_dac at code 32
+XBU vdd 0 refp refn vcm_u vcmx_u ibias_u ib2_u itrim_u bias_gen
+XBD vdd 0 refp refn vcm_d vcmx_d ibias_d ib2_d itrim_d bias_gen
+XTU vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 itrim_u dinp_u dinn_u trim_dac
+XTD vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 itrim_d dinp_d dinn_d trim_dac
+VTRIMH trimh 0 PWL(0 0 1u {vdd})
+RT5 trimh trim5 1k
+RT4 trim4 0 1k
+RT3 trim3 0 1k
+RT2 trim2 0 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+XIB2U ib2_u ib2_u 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second OTA's bias diode
+XIB2D ib2_d ib2_d 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Clock through 50 Ohm to one phase generator for both levels
 * Sharing the generator doubles its switch load, which moves the figure by about 0.4 dB
 * and saves a third of the run.
-VCLK clks 0 PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
+VCLK clks 0 PULSE(0 {vdd} {tstart} 2n 2n {tclk/2-2n} {tclk})
 RCLK clks clk 50
 XPG vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkc phase_gen
 
-* Bit held high for the upper level and low for the lower one
-VBU bit_u 0 {vdd}
+* Bit held high for the upper level and low for the lower one, from the first clock
+* Both DAC selects stay open while bias_gen starts, and the bit rises 30 ns after the first clock
+* edge, as the comparator's does. Raised during the static phase 2 of start-up, it would move a
+* floating capacitor plate onto a reference and put 0.2 V into the integrator.
+VBU bit_u 0 PWL(0 0 {tstart+30n} 0 {tstart+32n} {vdd})
 VBUB bitb_u 0 0
 VBD bit_d 0 0
-VBDB bitb_d 0 {vdd}
+VBDB bitb_d 0 PWL(0 0 {tstart+30n} 0 {tstart+32n} {vdd})
 
 * Inputs equal the references, so no charge moves, except over nramp clocks
 * Each ramp clock moves every output 40 mV, so the levels end near 0.32 V per side.
-VIUP viup 0 PWL(0 0 200n 1.3 {tramp} 1.3 {tramp+2n} 1.46 {thold} 1.46 {thold+2n} 1.3)
-VIUN viun 0 PWL(0 0 200n 0.5 {tramp} 0.5 {tramp+2n} 0.34 {thold} 0.34 {thold+2n} 0.5)
-VIDP vidp 0 PWL(0 0 200n 0.5 {tramp} 0.5 {tramp+2n} 0.34 {thold} 0.34 {thold+2n} 0.5)
-VIDN vidn 0 PWL(0 0 200n 1.3 {tramp} 1.3 {tramp+2n} 1.46 {thold} 1.46 {thold+2n} 1.3)
+* sensor_offset moves the input common mode off VCM, as a sensor away from VCM does.
+VIUP viup 0 PWL(0 0 1u {1.3+sensor_offset} {tramp} {1.3+sensor_offset} {tramp+2n} {1.46+sensor_offset} {thold} {1.46+sensor_offset} {thold+2n} {1.3+sensor_offset})
+VIUN viun 0 PWL(0 0 1u {0.5+sensor_offset} {tramp} {0.5+sensor_offset} {tramp+2n} {0.34+sensor_offset} {thold} {0.34+sensor_offset} {thold+2n} {0.5+sensor_offset})
+VIDP vidp 0 PWL(0 0 1u {0.5+sensor_offset} {tramp} {0.5+sensor_offset} {tramp+2n} {0.34+sensor_offset} {thold} {0.34+sensor_offset} {thold+2n} {0.5+sensor_offset})
+VIDN vidn 0 PWL(0 0 1u {1.3+sensor_offset} {tramp} {1.3+sensor_offset} {tramp+2n} {1.46+sensor_offset} {thold} {1.46+sensor_offset} {thold+2n} {1.3+sensor_offset})
 RIUP viup inp_u 1k
 RIUN viun inn_u 1k
 RIDP vidp inp_d 1k
 RIDN vidn inn_d 1k
 
 * Upper level integrator
-XINU vdd 0 inp_u inn_u refp refn vcmx bit_u bitb_u p1 p1b p1d p1db p2 p2b p2d p2db sump_u sumn_u outp_u outn_u sc_int1
-XOTU vdd 0 sumn_u sump_u outp_u outn_u vcm ibias_u dinp_u dinn_u p1 p1b p2 p2b cm_u cm_u ota1
-XLPU outp_u vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XLNU outn_u vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XINU vdd 0 inp_u inn_u refp refn vcmx_u bit_u bitb_u p1 p1b p1d p1db p2 p2b p2d p2db sump_u sumn_u outp_u outn_u sc_int1
+XOTU vdd 0 sumn_u sump_u outp_u outn_u vcm_u ibias_u dinp_u dinn_u p1 p1b p2 p2b cm_u cm_u ota1
+XLPU outp_u vcm_u sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XLNU outn_u vcm_u sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 
 * Lower level integrator
-XIND vdd 0 inp_d inn_d refp refn vcmx bit_d bitb_d p1 p1b p1d p1db p2 p2b p2d p2db sump_d sumn_d outp_d outn_d sc_int1
-XOTD vdd 0 sumn_d sump_d outp_d outn_d vcm ibias_d dinp_d dinn_d p1 p1b p2 p2b cm_d cm_d ota1
-XLPD outp_d vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XLND outn_d vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XIND vdd 0 inp_d inn_d refp refn vcmx_d bit_d bitb_d p1 p1b p1d p1db p2 p2b p2d p2db sump_d sumn_d outp_d outn_d sc_int1
+XOTD vdd 0 sumn_d sump_d outp_d outn_d vcm_d ibias_d dinp_d dinn_d p1 p1b p2 p2b cm_d cm_d ota1
+XLPD outp_d vcm_d sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XLND outn_d vcm_d sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 
 * Trapezoidal integration with xmu=0.4 at reltol=1e-5 lands within 0.1 dB of gear at
 * reltol=1e-6 in a third of the time.
@@ -69,7 +78,7 @@ set num_threads=1
 
 * Hold 64 clocks after the ramp, as the specification defines the figure
 let nlast = nfirst + 64
-let tend = nlast * tclk + 20e-9
+let tend = tstart + nlast * tclk + 20e-9
 tran 1n $&tend 0 50n
 echo "int1_gain: transient done over $&nlast clocks"
 
@@ -83,7 +92,7 @@ let od = v(outp_d) - v(outn_d)
 let last = vector(4)
 let k = nfirst + 1
 while k <= nlast
-  let tk = k * tclk - 5e-9
+  let tk = tstart + k * tclk - 5e-9
   let vg_clock_uv = -1e9
   meas tran vg_clock_uv find dvg at=$&tk
   if vg_clock_uv eq -1e9
@@ -99,7 +108,7 @@ while k <= nlast
 end
 
 * Sample both levels at the last clock
-let tl = nlast * tclk - 5e-9
+let tl = tstart + nlast * tclk - 5e-9
 let vu = -1e9
 let vd = -1e9
 meas tran vu find ou at=$&tl

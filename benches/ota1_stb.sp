@@ -2,15 +2,21 @@
 .param p1lev={(loadphase == 1) ? vdd : 0}
 .param p2lev={(loadphase == 1) ? 0 : vdd}
 
-* Supply, bias, references
+* Supply and references
 VDD vdd 0 {vdd}
-VCMR vcm 0 0.9
-VCMX vcmx 0 0.72
 VRP refp 0 1.3
 VRN refn 0 0.5
-IB vdd ibias 10u
-ITP vdd dinp 7.25u
-ITN vdd dinn 7.25u
+
+* Bias, VCM and VCMX from bias_gen, trim currents from trim_dac at code 32
+XBIAS vdd 0 refp refn vcm vcmx ibias ib2 itrim bias_gen
+XTRIM vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 itrim dinp dinn trim_dac
+RT5 vdd trim5 1k
+RT4 trim4 0 1k
+RT3 trim3 0 1k
+RT2 trim2 0 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+XIB2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second OTA's bias diode
 
 * Phases held at the levels of the chosen phase
 VP1 p1s 0 {p1lev}
@@ -71,7 +77,7 @@ set num_threads=1
 op
 echo "ota1_stb: loadphase operating point"
 print v(outp) v(outn) v(cmc) v(sump) v(dinp) v(xota.ya) v(xota.gna) v(xota.gpa) v(xota.tail)
-print @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+print v(vcm) v(vcmx) v(xota.vrn) v(xota.vrp) v(vdd)-v(xota.ya)
 
 * Differential loop gain, voltage then current injection
 ac dec 40 10k 10g

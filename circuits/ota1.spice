@@ -16,8 +16,8 @@ XM1 DINP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=96 L=1 nf=8 ad=27.84 as=27.8
 XM2 DINN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=96 L=1 nf=8 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * NMOS cascodes, gates from the boost integrators
-XMNC1 OUTN GNA DINP VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm 0.8 mS keeps the drain pole near 700 MHz
-XMNC2 OUTP GNB DINN VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNC1 OUTN GNA DINP VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=4 ad=13.92 as=13.92 pd=97.16 ps=97.16 $ W/L 96 keeps Vdsat near 0.1 V at ff_hot
+XMNC2 OUTP GNB DINN VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=4 ad=13.92 as=13.92 pd=97.16 ps=97.16
 
 * PMOS cascodes, low threshold for headroom under the boost amplifier
 XMPC1 OUTN GPA YA VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ Vdsat 0.13 V, intrinsic gain about 40
@@ -34,11 +34,17 @@ XMPM2 YB CMC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=2 ad=11.6 as=11.6 pd=80
 XMNB2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPL0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2.8 L=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 1/29 of one load, whose 0.25 V drain-source costs it half its saturated current
 
-* Drain references of the boost loops
-XMPB2 VRN VBPB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRN VRN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 0.38 V keeps the input pair saturated at the lowest output
-XMNB3 VRP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRP VDD VRP VSS sky130_fd_pr__res_high_po W=0.35 L=105 $ 0.25 V below VDD, load Vdsat plus 0.1 V
+* Drain reference of the NMOS boost loops, a Vgs difference above the input pair's source
+* VRN sits 0.15 to 0.19 V above TAIL at every corner, whatever the input common mode does.
+XMPB2 VRA VBPB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA, returns through TAIL
+XMRA VRA VRA TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ standard threshold at four times the follower's density
+XMRB VDD VRA VRN VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ low-threshold follower, weak inversion keeps the difference flat
+XMNB3 VRN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ follower sink, 2.5 uA
+
+* Drain reference of the PMOS boost loops, a follower on the load's gate
+* VRP sits below VDD by the load's overdrive plus the follower's subthreshold swing.
+XMPB3 VRP VBPB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter unit, 0.6 uA
+XMPF VSS VBP VRP VRP sky130_fd_pr__pfet_01v8 W=24 L=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ own well at its source, deep weak inversion
 
 * Boost amplifier bias
 XMNB4 VBPR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,37 +1,5 @@
 * Offset trim DAC
 
-* cascoded unit source, about 0.23 uA
-.subckt trim_dac_unit VDD GATE CASCODE OUT
-XMS MID GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L sets 0.23 uA from the 2 uA reference, long for matching
-XMC OUT CASCODE MID VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, over 1 GOhm a full scale
-.ends trim_dac_unit
-
-* binary groups of unit sources
-.subckt trim_dac_two VDD GATE CASCODE OUT
-X1 VDD GATE CASCODE OUT trim_dac_unit
-X2 VDD GATE CASCODE OUT trim_dac_unit
-.ends trim_dac_two
-
-.subckt trim_dac_four VDD GATE CASCODE OUT
-X1 VDD GATE CASCODE OUT trim_dac_two
-X2 VDD GATE CASCODE OUT trim_dac_two
-.ends trim_dac_four
-
-.subckt trim_dac_eight VDD GATE CASCODE OUT
-X1 VDD GATE CASCODE OUT trim_dac_four
-X2 VDD GATE CASCODE OUT trim_dac_four
-.ends trim_dac_eight
-
-.subckt trim_dac_sixteen VDD GATE CASCODE OUT
-X1 VDD GATE CASCODE OUT trim_dac_eight
-X2 VDD GATE CASCODE OUT trim_dac_eight
-.ends trim_dac_sixteen
-
-.subckt trim_dac_thirtytwo VDD GATE CASCODE OUT
-X1 VDD GATE CASCODE OUT trim_dac_sixteen
-X2 VDD GATE CASCODE OUT trim_dac_sixteen
-.ends trim_dac_thirtytwo
-
 * steering pair with its own bit inverters, minimum size since the bits are static
 .subckt trim_dac_switch VDD VSS BIT SOURCE IP IN
 XMPI BITB BIT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,21 +16,28 @@ XMIN IN BITD SOURCE VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.
 XMREF IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode bias, a unit-sized diode at four times the unit current
-XMQ1 CB IREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQ2 CB IREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQ3 CB IREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQ4 CB IREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ CB IREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 nf=4 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ four unit fingers
 XMNB CB CB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNC CASCODE CB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD CASCODE CASCODE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gate near 0.15 V, unit sources keep 0.3 V or more
 
-* bit sources, 2^i units each
-X0 VDD IREF CASCODE S0 trim_dac_unit
-X1 VDD IREF CASCODE S1 trim_dac_two
-X2 VDD IREF CASCODE S2 trim_dac_four
-X3 VDD IREF CASCODE S3 trim_dac_eight
-X4 VDD IREF CASCODE S4 trim_dac_sixteen
-X5 VDD IREF CASCODE S5 trim_dac_thirtytwo
+* bit sources, 2^i unit fingers of 1/20 um each, about 0.23 uA a finger
+* A finger carries its own share of the area in the kit's mismatch model, so a bit of 2^i fingers
+* draws the spread of 2^i parallel units. L is long for matching.
+XS0 M0 IREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1 M1 IREF VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XS2 M2 IREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XS3 M3 IREF VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=20 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XS4 M4 IREF VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=20 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+XS5 M5 IREF VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=20 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
+
+* bit cascodes, one unit finger for each source finger, over 1 GOhm a full scale
+XC0 S0 CASCODE M0 VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC1 S1 CASCODE M1 VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XC2 S2 CASCODE M2 VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XC3 S3 CASCODE M3 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XC4 S4 CASCODE M4 VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+XC5 S5 CASCODE M5 VDD sky130_fd_pr__pfet_01v8 W=32 L=4 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
 
 * steering, a 1 sends the bit into IP
 XW0 VDD VSS TRIM0 S0 IP IN trim_dac_switch
