@@ -65,15 +65,6 @@ XBPB VDD VSS YB GPB VRP VBB VBPR P1 P1B P2 P2B ota1_boostp
 * Common-mode feedback
 XCM VDD VSS OUTP OUTN VCM VBP CMO P1 P1B P2 P2B ota1_cmfb
 
-* Wire estimates
-CWOP OUTP VSS 20f $ wire estimate
-CWON OUTN VSS 20f $ wire estimate
-CWDP DINP VSS 10f $ wire estimate
-CWDN DINN VSS 10f $ wire estimate
-CWYA YA VSS 8f $ wire estimate
-CWYB YB VSS 8f $ wire estimate
-CWT TAIL VSS 10f $ wire estimate
-CWC CMC VSS 5f $ wire estimate
 .ends ota1
 
 * Boost integrator of an NMOS cascode
@@ -86,8 +77,6 @@ XCS A B sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF sampling
 XCI SUM G sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF integrating, unity gain each clock
 XNR G SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA, gm/ID 14, gain about 250 with Pr
 XPR G VBPR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CWS SUM VSS 2f $ wire estimate
-CWG G VSS 3f $ wire estimate
 .ends ota1_boostn
 
 * Boost integrator of a PMOS cascode
@@ -100,8 +89,6 @@ XCS A B sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF sampling
 XCI SUM G sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF integrating
 XNR G SUM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same amplifier as the NMOS side
 XPR G VBPR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CWS SUM VSS 2f $ wire estimate
-CWG G VSS 3f $ wire estimate
 .ends ota1_boostp
 
 * Switched-capacitor common-mode feedback
@@ -123,7 +110,6 @@ XTN2 LN OUTN P2 P2B VDD VSS ota1_cmfb_tg
 XSP2 RP P2 CMO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSN2 RN P2 CMO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-CWCMO CMO VSS 5f $ wire estimate
 .ends ota1_cmfb
 
 * Transmission gate for the output swing

@@ -1,0 +1,10 @@
+# Picture of the first OTA layout
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.zoom_fit()
+view.save_image(png, 800, 1080)
+print(f"ota1: wrote {png}")
