@@ -3,10 +3,10 @@
 .param tramp={ramp_us*1u}
 .param tstop={ramp_us*1u+60u}
 
-* supply ramp and references
+* supply ramp, references rising with it
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
-VREFP refp 0 1.30
-VREFN refn 0 0.50
+VREFP refp 0 PWL(0 0 {tramp} 1.30)
+VREFN refn 0 PWL(0 0 {tramp} 0.50)
 
 XBIAS vdd 0 refp refn vcm vcmx ib1 ib2 itrim bias_gen
 

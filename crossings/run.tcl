@@ -47,16 +47,20 @@ foreach runlog [lsort [glob -nocomplain -directory [file join $out spec] */*/run
     set channel [open $runlog r]
     set text [read $channel]
     close $channel
-    set found 0
+    set figures [dict create]
     foreach line [split $text "\n"] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
             && [string is double -strict $value]} {
-            lappend rows [list $bench $where $name $value ""]
-            set found 1
+            dict set figures $name $value
         }
     }
-    if {!$found} {
+    if {![dict size $figures]} {
         lappend rows [list $bench $where "" "" "no figure in $runlog"]
+    }
+
+    # Keep the last value of a name that a run prints more than once
+    dict for {name value} $figures {
+        lappend rows [list $bench $where $name $value ""]
     }
 }
 

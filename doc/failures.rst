@@ -94,3 +94,65 @@ run, on the reasoning that the boost loops settle within 3 clocks. The specifica
 figure from the settled virtual-ground error after 64 clocks, so the bench did not measure the row
 as defined. It holds 64 clocks since commit c1029e3, where ``signoff sim signoff/dsm.toml int1_gain --corner
 tt`` read 120.66 dB alone in about 210 s (``runs/bench_times.csv``).
+
+Boost drain references on a fixed level
+---------------------------------------
+
+The boost loops held each NMOS cascode's source at VRN, a current times a poly resistor to ground,
+and each PMOS load's drain at VDD less another such drop. With the bias of bias_gen, VRN moved
+from 0.25 V at ss_cold to 0.56 V at ff_hot while the input pair's source stayed between 0.17 and
+0.23 V, so the input pair kept 82 mV across drain and source at ss_cold and the NMOS cascode kept
+20 mV at the lowest output at ff_hot (operating points of ``ota1_stb`` at each corner, the circuit
+of commit 1673ff0 with the bench fed by bias_gen). VRN is now a Vgs difference above TAIL: a standard-threshold
+diode at four times the density of a low-threshold follower, which puts the input pair's drain 0.16
+to 0.19 V above its source at the four corners and at ff_hot_low, ff_cold_high, ss_cold_lowrc and
+ff_hot_highrc of ``crossings/dsm_crossings.toml`` (operating points printed by a scratch copy of
+``ota1_stb`` on the circuit of commit 3271efc). VRP is a follower in its own well on the load's
+gate, so the load keeps its overdrive plus about 70 mV. The NMOS cascodes were widened to W/L 96 so
+that they stay saturated at the lowest output with the higher drain level at ff_hot.
+
+Trim DACs slowed the block benches
+----------------------------------
+
+With bias and trim currents from bias_gen and trim_dac, ``signoff sim signoff/dsm.toml boost_step
+--corner tt`` took 149 s against 34 s with ideal trim currents, because each trim DAC held 63 unit
+cells of two transistors each. Each bit is now one source and one cascode of 2^i unit fingers. The
+kit's mismatch model scales each device's threshold spread with 1/sqrt(W L), so a bit of 2^i
+fingers draws the spread of 2^i parallel units. The same run then took 58 s.
+
+int1_gain levels moved by start-up
+----------------------------------
+
+Fed by bias_gen, which needs a few microseconds to start, the first gain bench started its clock
+at 1 us and ended its upper level at 0.28 V per side (``signoff sim signoff/dsm.toml int1_gain
+--corner tt``), outside the bench's 0.32 +-0.03 V check. The integrator had taken -72 mV from
+clocks run before the bias was up. With the clock held until 4 us, raising the held bit during the
+static phase 2 of start-up switched a floating sampling plate onto REFP and put -0.2 V into the
+upper integrator. The bit now rises 30 ns after the first clock edge, as the comparator's does,
+and both levels land within 5 mV of 0.32 V per side at tt.
+
+Comparator decisions depend on the time step
+--------------------------------------------
+
+The 18 fF on the latch nodes was meant to make the whole-modulator benches resolve every
+decision. The density bench at tt and +0.5 of full scale was run with the CI setting (maximum step
+50 ns, xmu 0.4) and with a scratch copy at a maximum step of 2 ns and xmu 0.5 (``runs/timestep_check.csv``).
+The CI setting read 193 ones in 297 s and the fine one 192 ones in 764 s. The first decision after
+power-up, at zero input, went opposite ways, and 144 of the 352 clocks differ. Each setting
+reproduced its own bitstream exactly when run again. Checked against the sign of the second
+integrator at the comparator clock, the CI setting took 4 of 353 decisions the wrong way, at
+inputs of 5.7 to 10.8 mV, and the fine setting took 1, at 2.9 mV. The comparator bench resolves
+1 mV within 4 ns at tt with 100 ps steps. The loop shapes such errors like quantization error and
+the figures differ by one count of the 2.56 allowed, but the whole-modulator benches do not
+resolve the comparator below about 10 mV, and the density figures carry about one count of
+time-step error. The setting is left as it is, because the fine step takes two and a half times as
+long.
+
+Bias start-up with rising references
+------------------------------------
+
+``bias_start`` first held REFP and REFN at their final values from time zero. With the references
+ramped with the supply, the 1 ms ramp at ss_cold reads 6.1 us against 0 before
+(``signoff sim signoff/dsm.toml bias_start --corner ss_cold``). The last signal into its 5 % band
+is the trim reference current, a fraction of REFP - REFN, which follows the still-rising
+references. The core itself settles before the supply reaches 95 %.
