@@ -5,7 +5,9 @@ CASES := tests/cases
 BENCH ?= density
 CORNER ?= tt
 
-.PHONY: all build cases layout modulator test meas-test signoff bench clean
+CROSSING_CORNERS := ff_hot_low,ff_cold_high,ss_cold_lowrc,ss_hot_lowrc,ff_hot_highrc,ff_cold_highrc,tt_highrc,tt_lowrc
+
+.PHONY: all build cases layout modulator test meas-test signoff bench crossings clean
 
 all: build modulator
 
@@ -43,6 +45,23 @@ signoff:
 # One bench at one corner while designing
 bench:
 	signoff sim signoff/dsm.toml $(BENCH) --corner $(CORNER)
+
+# Crossing runs outside CI, recorded in runs/crossings.csv
+# A failed group is recorded by its script and the next group still runs, so that one miss does not
+# cost the hours of the groups after it. The target fails at the end if any group failed.
+crossings:
+	@failed=""; \
+	group() { name=$$1; shift; tclsh crossings/run.tcl $$name "$$@" -j 3 || failed="$$failed $$name"; }; \
+	group blocks bias_start ota2_stb comparator phase_gen --corner $(CROSSING_CORNERS); \
+	group ota1 ota1_stb boost_step int1_gain --corner $(CROSSING_CORNERS); \
+	group density density --corner $(CROSSING_CORNERS) --at xin=-0.5,0.5; \
+	group common_mode density --corner ss_cold --at xin=-0.5,0.5 --at sensor_offset=-0.05,0.05 --at ref_cm=0.85,0.95; \
+	group calibration_change density --corner ss_cold --at xin=-0.5,0.5 --at cal_clocks=64; \
+	group int1_gain_cm int1_gain --corner ss_cold,ff_hot --at sensor_offset=-0.05,0.05; \
+	group trim trim --corner ss_cold,ff_hot --samples 2 --at end_codes=1; \
+	group trim_cm trim --corner ss_cold,ff_hot --samples 2 --at sensor_offset=-0.05,0.05; \
+	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi; \
+	echo "crossings: every group ran"
 
 clean:
 	rm -rf build

@@ -117,3 +117,72 @@ runs of the plan, not from this design's benches.
        0.50 V). Every bench uses it.
      - Every whole-modulator bench, at 1.71 V in ``density`` at ss_cold and ss_hot. The datasheet
        entry is pending (``datasheet``).
+
+Review of the first landing
+---------------------------
+
+The design on transistors at the four corners was then reviewed with runs on the schematic. The
+failing cases below are the review's own runs. The covering runs name their rows, and the figures
+that CI gives for them are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The first OTA's block benches fed 10 uA and 7.25 uA from ideal sources and a fixed VCMX,
+       while bias_gen gives 7.15 uA at ss_cold and 14.6 uA at ff_hot, trim currents of 1.80 to
+       2.22 uA and VCMX from 0.738 to 0.766 V. Gain, phase margin and boost were judged at an
+       operating point that the chip never has.
+     - Serious
+     - ``int1_gain``, ``ota1_stb``, ``boost_step`` and ``ota2_stb`` take every bias, VCM and VCMX
+       from bias_gen and the trim currents from trim_dac at code 32, with the references as in the
+       whole-modulator benches. Only the loop breaks of ``ota1_stb`` and the output forcing and
+       common-mode servo of ``boost_step`` stay ideal, each marked as such.
+     - ``int1_gain``, ``ota1_pm_dm``, ``ota1_pm_cm``, ``boost_ratio``, ``boost_ring``,
+       ``ota2_pm_dm``, ``ota2_pm_cm`` at every corner.
+   * - B2
+     - The boost loops' drain references were a current times a poly resistor, so VRN moved from
+       0.249 V at ss_cold to 0.537 V at ff with 1.71 V and 125 C. At ss_cold with the sensor at VCM
+       - 50 mV the input pair kept 46 mV across drain and source, and only the boost held the gain.
+     - Serious
+     - VRN is a Vgs difference above the input pair's source and VRP a follower on the loads'
+       gate, so the input pair keeps 0.16 to 0.19 V and the loads their overdrive plus about 70 mV
+       at every corner. The NMOS cascodes are wider so that they stay saturated at the lowest
+       output with the higher drain level.
+     - ``int1_gain_sensor_low`` (ss_cold, sensor at VCM - 50 mV), ``int1_gain`` at every corner,
+       and the crossing groups ``ota1`` and ``int1_gain_cm`` in ``runs/crossings.csv``.
+   * - B3
+     - The comparator's decision time and the phase generator's non-overlap and delay had
+       architecture budgets and no bench.
+     - Minor
+     - ``comparator`` times the decision from the comparator clock with 1 mV of either sign, and
+       ``phase_gen`` loads each phase with the switch gates that it drives in the core.
+     - ``decision`` (at most 20 ns), ``phase_gap`` (at least 4 ns) and ``phase_delay`` (at least
+       3 ns) at every corner.
+   * - B4
+     - The comparator latch was slowed with 18 fF so that the simulator's time step would resolve
+       it, which left the density figures dependent on the time-step setting.
+     - Minor
+     - The density bench was run once at a 2 ns maximum step without damping and compared clock
+       by clock with the CI setting. The figures differ by one count, and the CI setting misses
+       decisions below about 10 mV. The setting is kept and the result recorded.
+     - ``runs/timestep_check.csv`` and the note in ``doc/failures.rst``.
+   * - B5
+     - After 64 clocks at -1.2 of full scale the integrators sit at the rails and need about 30
+       clocks to recover, so the following +0.5 FS window read 190 ones against 192 at ss_cold.
+     - Minor
+     - The case is kept as a row. It reads 190 ones (an error of 0.0078 against 0.01), so the
+       recovery is left as it is.
+     - ``overload`` at ss_cold.
+   * - B6
+     - ``bias_start`` held REFP and REFN at their final values from time zero. With the references
+       ramped with the supply, start-up at ss_cold on a 1 ms ramp grows from 0 to 6.1 us.
+     - Minor
+     - The references ramp with the supply in ``bias_start``, as in the whole-modulator benches.
+     - ``bias_start`` at every corner, both ramps.
