@@ -1,14 +1,19 @@
 # Crossing runs and their record
 #
-# tclsh crossings/run.tcl GROUP SIGNOFF-SIM-ARGUMENTS...
+# tclsh crossings/run.tcl [-collect] GROUP SIGNOFF-SIM-ARGUMENTS...
 # Runs one signoff sim command on the crossing configuration, then appends every figure that its
-# runs printed, and signoff's line for each row, to runs/crossings.csv with the commit and command.
+# runs and their post scripts printed, and signoff's line for each row, to runs/crossings.csv with
+# the commit and command. With -collect, the record is made again from the group's last run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh crossings/run.tcl GROUP BENCH ... \[signoff sim options\]"
+    puts stderr "usage: tclsh crossings/run.tcl \[-collect\] GROUP BENCH ... \[signoff sim options\]"
     exit 2
+}
+set collect [expr {[lindex $argv 0] eq "-collect"}]
+if {$collect} {
+    set argv [lrange $argv 1 end]
 }
 set group [lindex $argv 0]
 set arguments [lrange $argv 1 end]
@@ -16,10 +21,22 @@ set out [file join build crossings $group]
 set record [file join runs crossings.csv]
 
 # Name the commit, and refuse a tree that differs from it
-set commit [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain --untracked-files=no -- circuits benches meas crossings layout signoff] ne ""} {
-    puts stderr "crossings: the tree differs from $commit, so its figures would name the wrong commit"
-    exit 1
+# A collection takes the commit that its log names, because nothing is simulated again.
+set log [file join build crossings $group.log]
+if {$collect} {
+    set channel [open $log r]
+    set output [string trimright [read $channel] "\n"]
+    close $channel
+    if {![regexp {^crossings: commit (\S+)} $output -> commit]} {
+        puts stderr "crossings: $log names no commit"
+        exit 1
+    }
+} else {
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain --untracked-files=no -- circuits benches meas crossings layout signoff] ne ""} {
+        puts stderr "crossings: the tree differs from $commit, so its figures would name the wrong commit"
+        exit 1
+    }
 }
 
 # Quote a field for the record
@@ -27,26 +44,39 @@ proc field {text} {
     return "\"[string map {\" \"\"} $text]\""
 }
 
-# Run the command
+# Run the command, or take what its last run printed
 set command [concat signoff sim crossings/dsm_crossings.toml $arguments --out $out]
-puts "crossings: $group: $command"
-flush stdout
-set status [catch {exec {*}$command 2>@1} output]
-set log [file join build crossings $group.log]
-file mkdir [file dirname $log]
-set channel [open $log w]
-puts $channel $output
-close $channel
-puts $output
+if {$collect} {
+    puts "crossings: $group: collecting $log"
+    set status [regexp -line {^crossings: signoff sim exited with an error} $output]
+} else {
+    puts "crossings: $group: $command"
+    flush stdout
+    set status [catch {exec {*}$command 2>@1} output]
+    set output "crossings: commit $commit\n$output"
+    if {$status} {
+        append output "\ncrossings: signoff sim exited with an error"
+    }
+    file mkdir [file dirname $log]
+    set channel [open $log w]
+    puts $channel $output
+    close $channel
+    puts $output
+}
 
 # Collect the figures of every run folder
 set rows {}
 foreach runlog [lsort [glob -nocomplain -directory [file join $out spec] */*/run.log]] {
     set bench [file tail [file dirname [file dirname $runlog]]]
     set where [file tail [file dirname $runlog]]
-    set channel [open $runlog r]
-    set text [read $channel]
-    close $channel
+    set text ""
+    foreach path [list $runlog [file join [file dirname $runlog] post.log]] {
+        if {[file exists $path]} {
+            set channel [open $path r]
+            append text [read $channel] "\n"
+            close $channel
+        }
+    }
     set figures [dict create]
     foreach line [split $text "\n"] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]

@@ -156,3 +156,26 @@ ramped with the supply, the 1 ms ramp at ss_cold reads 6.1 us against 0 before
 (``signoff sim signoff/dsm.toml bias_start --corner ss_cold``). The last signal into its 5 % band
 is the trim reference current, a fraction of REFP - REFN, which follows the still-rising
 references. The core itself settles before the supply reaches 95 %.
+
+Layout script
+-------------
+
+Magic exits with 0 when its script fails, so a broken ``layout/ota1.tcl`` first left an old GDS in
+place. ``make layout`` now deletes the GDS before the run and fails when none is written. The kit's
+MOS generator centres a device on its whole outline, gate contact included, so the script reads
+the pin positions from each drawn device instead of assuming them. Guard rings with contacts on all
+four sides at full coverage put contacts into each other at the corners and broke the mcon rules;
+the top and bottom rows now stop short of the corners. Magic's capm.11 rule wants unrelated metal3
+at least 1.34 um from a MIM capacitor, which set the wiring channels beside the capacitors. The
+first LVS of the drawn OTA failed on the schematic's estimated wire capacitors, which are ideal
+elements and cannot be drawn, so they were removed once the layout existed.
+
+Calibration pin drive in the density bench
+------------------------------------------
+
+Driving CAL from a voltage source behind 1 kOhm, with edge points of its own, changed the default
+density run's bitstream from clock 34 on, although the count stayed at 192 (scratch runs of
+``signoff sim signoff/dsm.toml density --corner tt --at xin=0.5``). The extra node and time points
+moved the numerical path, as in the time-step note above. CAL is now driven by a current source
+beside the existing 1 kOhm to ground, the same drive as a source behind 1 kOhm, with its default
+edge points on those of the input step, and the default run is unchanged to the byte.
