@@ -42,8 +42,10 @@ CWON OUTN VSS 20f $ wire estimate
 
 * Transmission gate
 .subckt sc_int1_tg A B EN ENB VDD VSS
-XMN A EN B VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 pF settles in 250 ns with margin
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the upper references
+* Low thresholds keep both halves on near 0.9 V at 1.71 V and -40 C, where standard devices leave
+* about 50 kOhm and the 2 pF sampling capacitor does not settle.
+XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 kOhm at mid-supply slow and cold, 2 pF settles in 50 ns with the sensor's 1 kOhm
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the upper references
 .ends sc_int1_tg
 
 * AND gate with both outputs

@@ -54,8 +54,9 @@ CWON OUTN VSS 15f $ wire estimate
 
 * Transmission gate
 .subckt sc_int2_tg A B EN ENB VDD VSS
-XMN A EN B VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 pF settles in 250 ns with margin
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper references and outputs
+* Low thresholds for the same reason as in sc_int1, since most of these switches sit near VCM.
+XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 11 kOhm at VCM slow and cold, 0.5 pF settles in 60 ns
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper references and outputs
 .ends sc_int2_tg
 
 * AND gate with both outputs

@@ -179,3 +179,36 @@ density run's bitstream from clock 34 on, although the count stayed at 192 (scra
 moved the numerical path, as in the time-step note above. CAL is now driven by a current source
 beside the existing 1 kOhm to ground, the same drive as a source behind 1 kOhm, with its default
 edge points on those of the input step, and the default run is unchanged to the byte.
+
+Sampling switches off near mid-supply at ss_cold
+------------------------------------------------
+
+The first crossing runs of the trim bench at ss_cold (``tclsh crossings/run.tcl trim_cm trim
+--corner ss_cold,ff_hot --samples 2 --at sensor_offset=-0.05,0.05`` at commit e0bbe61) read a
+table that was not monotonic in the code, an MSB-step DNL of -6.9 LSB, a span of 31.5 mV, and
+residuals of up to 5.8 mV once the sensor was switched in. The transmission gates of sc_int1 and
+sc_int2 were standard-threshold devices. At 1.71 V and -40 C both halves are nearly off at 0.9 V,
+and an operating-point scratch deck gave 51 kOhm for the input gate of sc_int1 against 1.9 kOhm
+at tt, so the 2 pF sampling capacitor did not settle within phase 1 and the charge it took
+depended on the source impedance. Both gates now use low-threshold devices, which give 2.0 kOhm
+(sc_int1) and 11 kOhm (sc_int2) at 0.9 V at ss_cold, and an off leakage of 33 pA at ff_hot. The same
+ss_cold runs with the sensor at VCM + 50 mV then read a monotonic table, MSB-step DNL of -0.22 and
+-0.07 LSB, and residuals of 0.16 mV (``signoff sim signoff/dsm.toml trim --corner ss_cold
+--samples 2 --at sensor_offset=0.05``, working tree after commit e0afb66).
+
+Boost lost to wiring coupling in the first layout
+-------------------------------------------------
+
+On the first drawn OTA, ``signoff sim signoff/dsm.toml boost_step --corner ff_hot`` read a
+boost_ratio of 8.7 extracted against 196 on the schematic, and int1_gain at ff_hot read 76.4 dB
+against 99.6 dB. Runs on copies of the extracted netlist with classes of coupling capacitors
+removed put the loss on the boost integrators' summing nodes. The summing node's metal3 track ran
+between the P1 and P2 tracks and beside the plate tracks, so 1.0 to 1.3 fF of clock wiring and 0.8
+to 2.1 fF of plate wiring kicked the summing node, and with it the cascode gate, by about 50 mV at
+every clock edge, and the cascode nodes swung by 40 mV between phases. The layout now keeps the
+clocks and the summing node in separate channels by putting the switches' gate contacts on the far
+side, keeps the summing node to one short track beside G and X, puts a grounded riser between the
+switch terminals, lets the integrating capacitor's G plate screen the summing plate, and runs the
+clock buses in a band of their own between supply screens. The clock couplings to the summing
+nodes are now 0.04 fF and the plate couplings 0.08 fF or less, and the extracted boost_ratio at
+ff_hot is 157 and int1_gain 101.6 dB.

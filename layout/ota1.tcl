@@ -69,10 +69,11 @@ set subckt(ota1_cmfb_half) {
 
 # Device groups, a cell each, with their rows from the top: ring, orientation and units
 # A device is split into as many parallel units as it has entries. A dash is a dummy and a bar
-# the axis of a mirrored row. A ring ties to VDD around PMOS and to VSS otherwise, unless its
-# name gives a net after a colon. Rows of orientation S are upside down. Pins face the gate side
-# and sources the other, but every pin of a front device faces the gate side. Ports leave at the
-# west or east edge.
+# the axis of a mirrored row, which a leading bar mirrors whole. A ring ties to VDD around PMOS and
+# to VSS otherwise, unless its name gives a net after a colon. Rows of orientation S are upside
+# down. Pins face the gate side and sources the other, but every pin of a front device faces the
+# gate side. A back device has its gate contact on the far side, so that a switch's clock leaves
+# into the other channel than its plates. Ports leave at the west or east edge.
 set groups {
     ota1_core {
         subckt ota1
@@ -91,31 +92,34 @@ set groups {
     ota1_boostn {
         subckt ota1_boostn
         rows {
-            p S {XPR}
-            n N {XS1 XS2 XS3 XS4 XNR}
-            - N {XCS XCI}
+            p N {XPR}
+            n S {XS1 XS3 XS4 XS2 XNR}
+            - N {| XCS XCI}
         }
         front {XS1 XS2 XS3 XS4}
+        back {XS1 XS2 XS3 XS4}
         ports {X e G e VR w VB w VBPR w P1 w P2 w}
     }
     ota1_boostp {
         subckt ota1_boostp
         rows {
-            p S {XS1 XS3 XPR}
-            n N {XS2 XS4 XNR}
-            - N {XCS XCI}
+            p N {XS1 XS3 XPR}
+            n S {XS4 XS2 XNR}
+            - N {| XCS XCI}
         }
         front {XS1 XS2 XS3 XS4}
+        back {XS1 XS2 XS3 XS4}
         ports {X e G e VR w VB w VBPR w P1B w P2 w}
     }
     ota1_cmfb_half {
         subckt ota1_cmfb_half
         rows {
-            p S {XTP1 XTP2}
-            n N {XTN1 XTN2 XS1 XS2}
+            p N {XTP1 XTP2}
+            n S {XTN1 XTN2 XS1 XS2}
             - N {XCR XCC}
         }
         front {XTP1 XTP2 XTN1 XTN2 XS1 XS2}
+        back {XTP1 XTP2 XTN1 XTN2 XS1 XS2}
         ports {OUT e CMO e VCM w VREF w P1 w P1B w P2 w P2B w}
     }
     ota1_bias {
@@ -223,10 +227,11 @@ proc unionbox {a b} {
 }
 
 # Place a device: one unit from the kit's generator in a cell of its own, drawn once for each
-# size. A pin is a net's index, x, y, side (f towards the gate, b away) and layer.
-proc unit {kind w l nf front} {
+# size. A pin is a net's index, x, y, side (f at the drains' edge, b at the other) and layer. The
+# gate contact sits at the drains' edge, or at the other for a back unit.
+proc unit {kind w l nf front {back 0}} {
     global units
-    set cell [string map {. p} "ota1_${kind}_${w}_${l}_${nf}_$front"]
+    set cell [string map {. p} "ota1_${kind}_${w}_${l}_${nf}_$front[expr {$back ? "_back" : ""}]"]
     if {[info exists units($cell)]} {return $units($cell)}
     cellname create $cell
     load $cell
@@ -237,7 +242,7 @@ proc unit {kind w l nf front} {
             # Spread the contacts of short gates so that three risers fit over one unit
             set gtdc [expr {max(0.145, (0.95 - $l) / 2.0)}]
             sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
-                [list w $w l $l nf $nf guard 0 topc 1 botc 0 gate_to_diffcont $gtdc]]
+                [list w $w l $l nf $nf guard 0 topc [expr {!$back}] botc $back gate_to_diffcont $gtdc]]
             # Measure the unit, which the generator centres with its gate contact
             set p [expr {$l + 2 * $gtdc}]
             lassign [layerbox [string index $kind 0]diff] dx1 dy1 dx2 dy2
@@ -254,14 +259,20 @@ proc unit {kind w l nf front} {
                     lappend pins [list 2 $x [expr {$dy1 + 0.16}] b m1]
                 }
             }
-            lappend pins [list 1 [expr {$xc + ($nf == 1 ? 0.0 : -($nf / 2.0 - 1) * $p)}] $yg f m1]
+            lappend pins [list 1 [expr {$xc + ($nf == 1 ? 0.0 : -($nf / 2.0 - 1) * $p)}] $yg \
+                [expr {$back ? "b" : "f"}] m1]
             # Join the gate contacts of the fingers
             if {$nf > 1} {
                 set xe [expr {($nf - 1) / 2.0 * $p + max($l / 2.0 - 0.08, 0.165)}]
                 paintbox m1 [expr {$xc - $xe}] [expr {$yg - 0.115}] [expr {$xc + $xe}] [expr {$yg + 0.115}]
             }
             set extent [layerbox]
-            set info [list mos $p $dy2 $yg]
+            # Keep the free slots between the drains of a front unit whose gate is at the back
+            set slots {}
+            if {$front && $back} {
+                for {set k 0} {$k < $nf} {incr k} {lappend slots [expr {$xc + ($k + 0.5 - $nf / 2.0) * $p}]}
+            }
+            set info [list mos $p $dy2 $yg $slots]
         }
         cap* {
             sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] [list w $w l $l]]
@@ -303,7 +314,7 @@ proc unit {kind w l nf front} {
 proc orientation {fx fy} {dict get {1,1 0 -1,1 h 1,-1 v -1,-1 180} $fx,$fy}
 
 # Size a row's units and set them side by side, mirrored east of the axis at x = 0
-proc row {devname countname front list} {
+proc row {devname countname front back list} {
     upvar 1 $devname dev $countname count
     global gaps
     set sizes {}
@@ -311,10 +322,11 @@ proc row {devname countname front list} {
         if {$u in {| -}} {lappend sizes $u; continue}
         lassign $dev($u) kind W L nf
         if {[string match res* $kind]} {
-            lappend sizes [list $kind $W [expr {double($L) / $nf}] $nf [expr {$u in $front}]]
+            lappend sizes [list $kind $W [expr {double($L) / $nf}] $nf [expr {$u in $front}] 0]
         } else {
             if {$nf % $count($u)} {error "$u: $nf fingers do not split into $count($u) units"}
-            lappend sizes [list $kind [expr {double($W) / $nf}] $L [expr {$nf / $count($u)}] [expr {$u in $front}]]
+            lappend sizes [list $kind [expr {double($W) / $nf}] $L [expr {$nf / $count($u)}] [expr {$u in $front}] \
+                [expr {$u in $back}]]
         }
     }
     # Give a dummy one finger of its nearest device
@@ -322,7 +334,7 @@ proc row {devname countname front list} {
         for {set d 1} {[lindex $sizes $i] eq "-"} {incr d} {
             foreach j [list [expr {$i - $d}] [expr {$i + $d}]] {
                 set s [lindex $sizes $j]
-                if {[llength $s] == 5} {lset sizes $i [lreplace $s 3 4 1 0]; break}
+                if {[llength $s] == 6} {lset sizes $i [lreplace $s 3 5 1 0 0]; break}
             }
         }
     }
@@ -332,7 +344,8 @@ proc row {devname countname front list} {
     set placed {}
     foreach u $list s $sizes {
         if {$u eq "|"} {
-            set axis [expr {$x - [dict get $gaps mos] / 2.0}]
+            # Centre a row that is mirrored whole
+            if {[llength $placed]} {set axis [expr {$x - [dict get $gaps mos] / 2.0}]}
             set fx -1
             continue
         }
@@ -354,6 +367,7 @@ proc group {name spec} {
     set shapes {}
     foreach {u kind W L nf nets} $subckt([dict get $spec subckt]) {set dev($u) [list $kind $W $L $nf $nets]}
     set rows [dict get $spec rows]
+    set back [expr {[dict exists $spec back] ? [dict get $spec back] : {}}]
     foreach {ring orient list} $rows {foreach u $list {if {[info exists dev($u)]} {incr count($u)}}}
     set n [expr {[llength $rows] / 3}]
 
@@ -362,14 +376,21 @@ proc group {name spec} {
     foreach {ring orient list} $rows {
         set ringname($r) $ring
         set fy($r) [expr {$orient eq "S" ? -1 : 1}]
-        set units($r) [row dev count [dict get $spec front] $list]
+        set units($r) [row dev count [dict get $spec front] $back $list]
         set box($r) {1e9 1e9 -1e9 -1e9}
         set pins($r) {}
+        set shields($r) {}
         foreach e $units($r) {
             lassign $e u info ux fx
-            lassign $info cell extent upins
+            lassign $info cell extent upins uinfo
             set box($r) [unionbox $box($r) [movebox $extent $ux 0 $fx $fy($r)]]
             if {$u eq "-"} continue
+            if {[lindex $uinfo 0] eq "mos"} {
+                lassign $uinfo kind p dy2 yg slots
+                foreach x $slots {
+                    lappend shields($r) [list [expr {$ux + $fx * $x}] [expr {$fy($r) * ($dy2 - 0.16)}] [expr {$fy($r) > 0}] $p]
+                }
+            }
             foreach pin $upins {
                 lassign $pin i x y dir layer
                 lappend pins($r) [list [lindex $dev($u) 4 $i] [expr {$ux + $fx * $x}] [expr {$fy($r) * $y}] \
@@ -400,23 +421,32 @@ proc group {name spec} {
         lset g 3 [list [expr {floor(($x1 - $ringin) * 100) / 100.0}] [expr {ceil(($x2 + $ringin) * 100) / 100.0}]]
     }]
 
-    # Send each pin to its ring when it is the supply there, else to the channel that it faces
+    # Send each pin to its ring when it is the supply there, else to the channel that it faces.
+    # A capacitor's metal4 pin crosses the channel to the track of the row opposite when its net
+    # has one there, which saves the net a trunk.
     for {set c 0} {$c <= $n} {incr c} {set tracks($c) {}}
-    for {set r 0} {$r < $n} {incr r} {
-        set i $inring($r)
-        set to($r) {}
-        foreach pin $pins($r) {
-            lassign $pin net x y up
+    foreach layer {m1 m4} {
+        for {set r 0} {$r < $n} {incr r} {
+            set i $inring($r)
             lassign [lindex $rings $i] first last supply
-            if {$i >= 0 && $net eq $supply && (($up && $first == $r) || (!$up && $last == $r))} {
-                lappend to($r) [list ring $i [expr {$up ? "top" : "bottom"}]]
-            } else {
+            foreach pin $pins($r) k [lsearch -all $pins($r) *] {
+                lassign $pin net x y up on
+                if {$on ne $layer} continue
+                if {$i >= 0 && $net eq $supply && (($up && $first == $r) || (!$up && $last == $r))} {
+                    set sent($r,$k) [list ring $i [expr {$up ? "top" : "bottom"}]]
+                    continue
+                }
                 set c [expr {$up ? $r : $r + 1}]
                 set t [list [expr {$up ? "lower" : "upper"}] $net]
+                set across [list [expr {$up ? "upper" : "lower"}] $net]
+                if {$layer eq "m4" && $across in $tracks($c)} {set t $across}
                 if {$t ni $tracks($c)} {lappend tracks($c) $t}
-                lappend to($r) [list track $c $t]
+                set sent($r,$k) [list track $c $t]
             }
         }
+    }
+    for {set r 0} {$r < $n} {incr r} {
+        set to($r) [lmap k [lsearch -all $pins($r) *] {set sent($r,$k)}]
     }
 
     # Stack channels, rings and rows from the top, the upper row's tracks first
@@ -443,10 +473,10 @@ proc group {name spec} {
         }
     }
 
-    # Place the units, claiming the plates of capacitors
+    # Place the units, claiming the plates of capacitors, in a box that holds the outer channels too
     cellname create $name
     load $name
-    set bbox {1e9 1e9 -1e9 -1e9}
+    set bbox [list 1e9 [expr {[llength $tracks($n)] ? $y : 1e9}] -1e9 [expr {[llength $tracks(0)] ? 0.0 : -1e9}]]
     for {set r 0} {$r < $n} {incr r} {
         set uy $rowy($r)
         foreach e $units($r) {
@@ -510,6 +540,7 @@ proc group {name spec} {
                 via $net m1 $x $y
                 wire $net m2 $x $y $x $yt $riser
                 via $net $end $x $yt
+                lappend ends($r) [list $x $yt]
             } else {
                 wire $net m4 $x $y $x $yt $track
                 via $net m3 $x $yt
@@ -517,7 +548,30 @@ proc group {name spec} {
         }
     }
 
-    # Join a net's tracks by trunks, each over the first of their risers where it fits
+    # Run a riser of the ring's supply between the two risers of each free slot, as far as the
+    # nearer of their tracks, so that the drain and the source of a switch do not face each other
+    for {set r 0} {$r < $n} {incr r} {
+        foreach shield $shields($r) {
+            lassign $shield x y up p
+            set i $inring($r)
+            set side [expr {$up ? "top" : "bottom"}]
+            if {$i < 0 || [lindex $rings $i [expr {$up ? 0 : 1}]] != $r} continue
+            set y [expr {$rowy($r) + $y}]
+            set near ""
+            foreach end $ends($r) {
+                lassign $end xe ye
+                if {abs(abs($xe - $x) - $p / 2.0) > 0.01} continue
+                if {$near eq "" || abs($ye - $y) < abs($near - $y)} {set near $ye}
+            }
+            if {$near eq ""} continue
+            set supply [lindex $rings $i 2]
+            wire $supply m2 $x $y $x $near $riser
+            via $supply m1 $x $ringy($i,$side)
+        }
+    }
+
+    # Join a net's tracks by trunks, each over the one of their risers where it fits and crosses the
+    # fewest tracks of other nets
     set bynet {}
     foreach key [lsort -command [list bytrack ty] [array names ty]] {dict lappend bynet [lindex $key end] $key}
     dict for {net keys} $bynet {
@@ -525,11 +579,18 @@ proc group {name spec} {
             set ya $ty($a)
             set yb $ty($b)
             set x ""
-            foreach x [lsort -real -unique [concat $tx($a) $tx($b)]] {
-                if {[fits m4 $net [expr {$x - 0.21}] [expr {$yb - 0.21}] [expr {$x + 0.21}] [expr {$ya + 0.21}]] &&
-                    [fits m3 $net [expr {$x - 0.21}] [expr {$ya - 0.21}] [expr {$x + 0.21}] [expr {$ya + 0.21}]] &&
-                    [fits m3 $net [expr {$x - 0.21}] [expr {$yb - 0.21}] [expr {$x + 0.21}] [expr {$yb + 0.21}]]} break
-                set x ""
+            set fewest ""
+            foreach xt [lsort -real -unique [concat $tx($a) $tx($b)]] {
+                if {![fits m4 $net [expr {$xt - 0.21}] [expr {$yb - 0.21}] [expr {$xt + 0.21}] [expr {$ya + 0.21}]] ||
+                    ![fits m3 $net [expr {$xt - 0.21}] [expr {$ya - 0.21}] [expr {$xt + 0.21}] [expr {$ya + 0.21}]] ||
+                    ![fits m3 $net [expr {$xt - 0.21}] [expr {$yb - 0.21}] [expr {$xt + 0.21}] [expr {$yb + 0.21}]]} continue
+                set crossed 0
+                foreach key [array names ty] {
+                    if {[lindex $key end] eq $net || $ty($key) >= $ya || $ty($key) <= $yb} continue
+                    set xs $tx($key)
+                    if {$xt > [tcl::mathfunc::min {*}$xs] - 0.5 && $xt < [tcl::mathfunc::max {*}$xs] + 0.5} {incr crossed}
+                }
+                if {$fewest eq "" || $crossed < $fewest} {lassign [list $xt $crossed] x fewest}
             }
             if {$x eq ""} {error "$name: no room for a trunk of $net"}
             via $net m3 $x $ya
@@ -657,22 +718,25 @@ proc tag {net x y {index 0}} {
 
 # Lanes of trunks outward from the core, the columns, the drain references and, under the band,
 # the columns' inner edge: each a net and the instances whose ports it joins
+# The clock lanes of a column run between a VSS lane and a VDD lane, which screen them from the
+# bias lanes and from the drain references.
 set lanes {
     core w {VDD xcore VSS xcore VBP xcore VBT xcore TAIL xcore YA {xcore xbpa} GPA {xcore xbpa}
             OUTN {xcore xcmn} GNA {xcore xbna} DINP {xcore xbna} CMO xcmn}
     core e {VDD xcore VSS xcore VBP xcore VBT xcore YB {xcore xbpb} GPB {xcore xbpb}
             OUTP {xcore xcmp} GNB {xcore xbnb} DINN {xcore xbnb} CMO xcmp}
-    column w {VBB xbpa VBPR {xbpa xbna} P1B {xbpa xcmn} P2 {xbpa xcmn xbna} VCM xcmn VBP xcmn
-              P1 {xcmn xbna} P2B xcmn VBA xbna VRP xbpa VRN xbna VDD {xbpa xcmn xbna}
-              VSS {xbpa xcmn xbna}}
-    column e {VBB xbpb VBPR {xbpb xbnb} P1B {xbpb xcmp} P2 {xbpb xcmp xbnb} VCM xcmp VBP xcmp
-              P1 {xcmp xbnb} P2B xcmp VBA xbnb VRP xbpb VRN xbnb VDD {xbpb xcmp xbnb}
-              VSS {xbpb xcmp xbnb}}
+    column w {VBB xbpa VBPR {xbpa xbna} VRP xbpa VBA xbna VRN xbna VBP xcmn VCM xcmn
+              VSS {xbpa xcmn xbna} P1 {xcmn xbna} P2 {xbpa xcmn xbna} P1B {xbpa xcmn} P2B xcmn
+              VDD {xbpa xcmn xbna}}
+    column e {VBB xbpb VBPR {xbpb xbnb} VRP xbpb VBA xbnb VRN xbnb VBP xcmp VCM xcmp
+              VSS {xbpb xcmp xbnb} P1 {xcmp xbnb} P2 {xbpb xcmp xbnb} P1B {xbpb xcmp} P2B xcmp
+              VDD {xbpb xcmp xbnb}}
     dref e {VRN xdref VRP xdref VBPB xdref IBIAS xdref VBP xdref TAIL xdref VDD xdref VSS xdref}
     under w {VBA xbias VBB xbias VBPR xbias VDD xbias VSS xbias}
     under e {VBP xbias VBT xbias VBPB xbias IBIAS xbias VDD xbias VSS xbias}
 }
-set busnets {VDD VSS P1 P1B P2 P2B VCM CMO VBP VBT VBPR VBA VBB VRN VRP VBPB IBIAS TAIL}
+set busnets {VDD VSS VCM CMO VBP VBT VBPR VBA VBB VRN VRP VBPB IBIAS TAIL}
+set clocks {P1 P1B P2 P2B}
 
 # Draw the groups
 foreach {name spec} $groups {group $name $spec}
@@ -689,7 +753,7 @@ foreach {edge side nets} $lanes {
 
 # Place the core in the middle with a column of boost integrators and common-mode feedback on
 # each side, lanes between them and the drain references at the east edge. A band of buses runs
-# below them, and the bias sits under it.
+# below them, and the bias sits under it. The clocks cross in a band of their own above.
 cellname create ota1
 load ota1
 set shapes {}
@@ -716,13 +780,18 @@ set k 0
 foreach net $busnets {set busy($net) [expr {$bottom - 1.5 - [incr k] * $pitch}]}
 place xbias ota1_bias [expr {-$width(ota1_bias) / 2.0}] [expr {$bottom - 2.5 - $k * $pitch}] 1 {}
 
+# Run the clocks across above the blocks, away from the bias buses
+set top [tcl::mathfunc::max {*}[lmap i [array names placed] {lindex [dict get $placed($i) bbox] 3}]]
+set k 0
+foreach net $clocks {set busy($net) [expr {$top + 1.5 + [incr k] * $pitch}]}
+
 # Run the lanes, and buses across the band for the nets that reach it
 set busx {}
 foreach {edge side nets} $lanes {
     set i 0
     foreach {net insts} $nets {
         set x [expr {($side eq "w" ? -1 : 1) * ($edges($edge) + 1.0 + $i * $pitch)}]
-        lane $net $x $insts [expr {$net in $busnets}]
+        lane $net $x $insts [expr {$net in [concat $busnets $clocks]}]
         incr i
     }
 }
