@@ -2,7 +2,7 @@
 #
 # tclsh crossings/run.tcl [-collect] GROUP SIGNOFF-SIM-ARGUMENTS...
 # Runs one signoff sim command on the crossing configuration, then appends every figure that its
-# runs and their post scripts printed, and signoff's line for each row, to runs/crossings.csv with
+# runs, command benches and post scripts printed, and signoff's line for each row, to runs/crossings.csv with
 # the commit and command. With -collect, the record is made again from the group's last run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -66,11 +66,11 @@ if {$collect} {
 
 # Collect the figures of every run folder
 set rows {}
-foreach runlog [lsort [glob -nocomplain -directory [file join $out spec] */*/run.log]] {
-    set bench [file tail [file dirname [file dirname $runlog]]]
-    set where [file tail [file dirname $runlog]]
+foreach folder [lsort [glob -nocomplain -type d -directory [file join $out spec] */*]] {
+    set bench [file tail [file dirname $folder]]
+    set where [file tail $folder]
     set text ""
-    foreach path [list $runlog [file join [file dirname $runlog] post.log]] {
+    foreach path [lmap name {run.log command.log post.log} {file join $folder $name}] {
         if {[file exists $path]} {
             set channel [open $path r]
             append text [read $channel] "\n"
@@ -85,7 +85,7 @@ foreach runlog [lsort [glob -nocomplain -directory [file join $out spec] */*/run
         }
     }
     if {![dict size $figures]} {
-        lappend rows [list $bench $where "" "" "no figure in $runlog"]
+        lappend rows [list $bench $where "" "" "no figure in $folder"]
     }
 
     # Keep the last value of a name that a run prints more than once
