@@ -33,15 +33,16 @@ runs of the plan, not from this design's benches.
      - The input pair is biased from the constant-gm core and the trim unit current is made from
        REFP - REFN over a poly resistor matched to the core's, so the span is a resistor ratio times
        the reference.
-     - ``trim`` prints the span, the LSB and the MSB-step DNL of each sample. The crossing runs at
-       ss_cold, ss_hot and ff_hot are pending (``crossings``).
+     - ``trim`` prints the span, the LSB and the MSB-step DNL of each sample, and the crossing groups
+       ``trim`` and ``trim_cm`` run it at ss_cold and ff_hot (``runs/crossings.csv``).
    * - R3
      - The first OTA's input common mode is VCMX + VCM - Vicm, so a sensor 0.1 V off VCM moved it by
        0.1 V between calibration and conversion and took the input headroom at ss_cold.
      - Serious
      - VCM is an output pin that sets the sensor amplifier's common mode, the datasheet allows VCM
        +-50 mV, and the first OTA must work over VCMX +-60 mV at ss_cold.
-     - Pending (``crossings``, ``datasheet``).
+     - The crossing groups ``common_mode``, ``int1_gain_cm`` and ``trim_cm`` (``runs/crossings.csv``)
+       and the row ``int1_gain_sensor_low``. The datasheet entry is pending (``datasheet``).
    * - R4
      - The textbook SQNR treated full scale as twice the DAC level, so the SNDR budget was 5 dB
        optimistic and the 86 dB stretch was out of reach with plain zeros.
@@ -98,7 +99,7 @@ runs of the plan, not from this design's benches.
      - A drawn first OTA needs a configuration of kind analog with its own locked limits.
      - Minor
      - Its limits file is locked before the layout work starts.
-     - Pending (``ota1_layout``).
+     - ``signoff/ota1.toml`` includes ``signoff/ota1.limits.toml``, which the lock check compares.
    * - T1
      - The sign of the trim code was not fixed between the DAC and the search. A DAC whose code raises
        the ones-density, under a search that keeps a bit while the density is high, ends at code 63
