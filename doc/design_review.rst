@@ -178,8 +178,10 @@ that CI gives for them are in the README.
      - After 64 clocks at -1.2 of full scale the integrators sit at the rails and need about 30
        clocks to recover, so the following +0.5 FS window read 190 ones against 192 at ss_cold.
      - Minor
-     - The case is kept as a row. It reads 190 ones (an error of 0.0078 against 0.01), so the
-       recovery is left as it is.
+     - The case is kept as a row. It read 190 ones on the schematic before the OTA was drawn (an
+       error of 0.0078 against 0.01), so the recovery is left as it is. With the drawn first OTA
+       and the low-threshold sampling switches it reads 192 ones (``signoff run`` at commit
+       bd4c22a).
      - ``overload`` at ss_cold.
    * - B6
      - ``bias_start`` held REFP and REFN at their final values from time zero. With the references
