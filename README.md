@@ -43,6 +43,7 @@ the row names, and Where is the corner that gave it. Run times are in `runs/benc
 | boost_ring, boost settling past final value | at most 5 % | 0.65 % | tt | 0.21 to 0.65 % | extracted OTA |
 | offset, after trim, 8 mismatch samples | at most 0.5 mV | 0.282 mV | tt, sample 3 | 0.017 to 0.282 mV | extracted OTA |
 | offset_pretrim, before trim, 8 mismatch samples | at most 12 mV | 1.31 mV | tt, sample 3 | 0.28 to 1.31 mV | extracted OTA |
+| trim_span, trim span at the input, 8 mismatch samples | 21.6 to 26.4 mV | 30.5 mV, unmet | tt, sample 5 | 24.2 to 30.5 mV | extracted OTA |
 | idd, supply current while converting | at most 400 uA | 230 uA | tt | 230 uA | extracted OTA |
 | overload, ones-density error at +0.5 FS after 64 clocks at -1.2 FS | at most 0.01 | 0 | ss_cold | 0 | extracted OTA |
 | ota2_pm_dm, second OTA differential phase margin | at least 60 deg | 80.1 deg | tt, phase 1 load | 80.1 to 87.6 deg | schematic |
@@ -52,8 +53,11 @@ the row names, and Where is the corner that gave it. Run times are in `runs/benc
 | phase_gap, non-overlap of P1 and P2 | at least 4 ns | 10.5 ns | ff_hot | 10.5 to 23.9 ns | schematic |
 | phase_delay, P1D after P1 and P2D after P2 | at least 3 ns | 4.36 ns | ff_hot | 4.36 to 10.1 ns | schematic |
 
-The rows int1_gain_sensor_low, decision, phase_gap, phase_delay and overload are the project's own
-(`signoff/dsm.toml`); the others are the specification's. The ota1 configuration also passes the
+The rows int1_gain_sensor_low, decision, phase_gap, phase_delay, overload and trim_span are the
+project's own (`signoff/dsm.toml`); the others are the specification's. trim_span holds the trim
+DAC to the architecture's span of 24 mV +-10 %. It was added after the run above, whose trim
+figures it reads, and it is unmet: the span moves by about +-12 % between mismatch samples, and the
+row is listed in `signoff/pending` with its figures. The offset after trim still meets its row. The ota1 configuration also passes the
 kit's KLayout DRC deck and Magic's rules with no error, and LVS matches `circuits/ota1.spice`
 (24797 um2). As signoff notes, the extraction takes device and wiring capacitance but not wire
 resistance, and the DRC run leaves out the density and antenna rules.
@@ -136,7 +140,20 @@ conversion, and the trim bench with two mismatch samples at ss_cold and ff_hot, 
 signoff's verdict of each row to `runs/crossings.csv` with its commit and command, failures too.
 These runs are outside CI (about six core-hours).
 
-CROSSINGS_SUMMARY
+Every crossing run at commit bd4c22a met every row that it judges, on the extracted OTA, except
+that both density runs at ff_cold_high ran past signoff's time-out beside other runs; made again at
+commit d11c7cd, which only doubles the crossing configuration's time-outs, they met it too. The
+worst figures (`runs/crossings.csv`):
+
+| Crossing group | Worst figures |
+|---|---|
+| ota1: ota1_stb, boost_step, int1_gain at the eight corners | int1_gain 92.6 dB (ff_hot_low), 95.9 dB with the sensor at VCM - 50 mV (ss_hot_lowrc); ota1_pm_dm 64.9 deg (ss_cold_lowrc); ota1_pm_cm 103.0 deg; boost_ratio 83 (ff_hot_low); boost_ring 0.78 % |
+| int1_gain_cm: int1_gain at ss_cold and ff_hot, sensor at VCM +-50 mV | 87.3 dB (ff_hot, VCM - 50 mV) |
+| density: +-0.5 FS at the eight corners | ones-density error 0.0039 |
+| common_mode: density at ss_cold, sensor at VCM +-50 mV, reference common mode 0.85 and 0.95 V | ones-density error 0.0039 |
+| calibration_change: CAL high for 64 clocks, then density at ss_cold | ones-density error 0 |
+| blocks: bias_start, ota2_stb, comparator, phase_gen at the eight corners | ota2_pm_dm 78.6 deg, ota2_pm_cm 86.2 deg, bias_start 11.0 us (ff_cold_highrc, 1 us ramp), decision 5.2 ns, phase_gap 9.6 ns, phase_delay 4.1 ns, BS 27.5 ns after CLK |
+| trim and trim_cm: two mismatch samples at ss_cold and ff_hot, codes 0 and 63, sensor at VCM +-50 mV | offset after trim 0.374 mV; span 23.3 to 28.3 mV; LSB 0.369 to 0.449 mV; MSB-step DNL -0.33 to +0.28 LSB; offset +11.9 to +13.3 mV at code 0 and -10.8 to -14.8 mV at code 63 |
 
 ## Files
 
