@@ -122,9 +122,9 @@ runs of the plan, not from this design's benches.
 Review of the first landing
 ---------------------------
 
-The design on transistors at the four corners was then reviewed with runs on the schematic. The
-failing cases below are the review's own runs. The covering runs name their rows, and the figures
-that CI gives for them are in the README.
+Runs on the schematic of the design on transistors at the four corners then showed the failing
+cases below. The covering runs name their rows, and the figures that CI gives for them are in the
+README.
 
 .. list-table::
    :header-rows: 1

@@ -22,13 +22,14 @@ Section 3). A 6-bit current trim at the first OTA's input-pair drains cancels th
 ## Results
 
 Every figure below comes from `signoff run signoff/dsm.toml` and `signoff run signoff/ota1.toml`
-inside `.ci/run` on a clean clone at commit bd4c22a, simulated in ngspice. Source says what the
-figure was simulated on: "extracted OTA" is a bench that contains the first OTA, which then runs as
-the netlist that Magic extracts from `build/layout/ota1.gds` (devices and wiring capacitance), with
-every other block as its hand-written schematic with estimated wire loads; "schematic" is a bench
-without the first OTA. signoff prints "met on the schematic" for every row of `signoff/dsm.toml`,
-because its other blocks are not drawn. Worst is the worst value over the corners and points that
-the row names, and Where is the corner that gave it. Run times are in `runs/bench_times.csv`.
+inside `.ci/run` on a clean clone at commit 7949fbd, simulated in ngspice (the run at bd4c22a,
+before the trim_span row, gave the same figures). Source says what the figure was simulated on:
+"extracted OTA" is a bench that contains the first OTA, which then runs as the netlist that Magic
+extracts from `build/layout/ota1.gds` (devices and wiring capacitance), with every other block as
+its hand-written schematic with estimated wire loads; "schematic" is a bench without the first OTA.
+signoff prints "met on the schematic" for every row of `signoff/dsm.toml`, because its other blocks
+are not drawn. Worst is the worst value over the corners and points that the row names, and Where is
+the corner that gave it.
 
 | Row | Limit | Worst | Where | Range over all runs | Source |
 |---|---|---|---|---|---|
@@ -54,13 +55,13 @@ the row names, and Where is the corner that gave it. Run times are in `runs/benc
 | phase_delay, P1D after P1 and P2D after P2 | at least 3 ns | 4.36 ns | ff_hot | 4.36 to 10.1 ns | schematic |
 
 The rows int1_gain_sensor_low, decision, phase_gap, phase_delay, overload and trim_span are the
-project's own (`signoff/dsm.toml`); the others are the specification's. trim_span holds the trim
-DAC to the architecture's span of 24 mV +-10 %. It was added after the run above, whose trim
-figures it reads, and it is unmet: the span moves by about +-12 % between mismatch samples, and the
-row is listed in `signoff/pending` with its figures. The offset after trim still meets its row. The ota1 configuration also passes the
-kit's KLayout DRC deck and Magic's rules with no error, and LVS matches `circuits/ota1.spice`
-(24797 um2). As signoff notes, the extraction takes device and wiring capacitance but not wire
-resistance, and the DRC run leaves out the density and antenna rules.
+project's own (`signoff/dsm.toml`); the others are the specification's. trim_span holds the trim DAC
+to the architecture's span of 24 mV +-10 %, and it is unmet: the span moves by about +-12 % between
+mismatch samples, and the row is listed in `signoff/pending` with its figures. The offset after trim
+still meets its row. The ota1 configuration also passes the kit's KLayout DRC deck and Magic's rules
+with no error, and LVS matches `circuits/ota1.spice` (24797 um2). As signoff notes, the extraction
+takes device and wiring capacitance but not wire resistance, and the DRC run leaves out the density
+and antenna rules.
 
 The rows sndr, sndr_stretch, thd_stretch and agreement need the model, and the rows cal_bench,
 cal_reset, cal_clocks, cal_route, cal_setup and cal_hold need the calibration logic. Neither is
@@ -71,6 +72,20 @@ boost_ratio to about 1, and `signoff/ota1.toml` plants crossed boost-integrator 
 script alone, which LVS catches. A further planted case, the boost integrator's phases exchanged,
 only drops boost_ratio to 219 at tt (985 clean) and is not caught by the specification's limit of
 10, so it is listed in `signoff/pending` rather than run.
+
+### Run times
+
+`runs/bench_times.csv` holds each bench's run times in the CI run at commit 7949fbd on 8 cores,
+written from its folder by `runs/bench_times.tcl`. The whole `.ci/run` took 1965 s, over CI's
+30-minute aim; its spec check packed about 12,100 core-seconds of runs into 1729 s. Most of the
+rise comes from the extracted OTA. Scratch copies of the CI runs, with ngspice's `rusage`, took 600
+s for int1_gain at tt extracted against 354 s with the schematic OTA (two at a time on the
+machine), and 200 s for boost_step at tt against 88 s (beside other runs). The extraction gives
+one device for each drawn unit, 122 MOS devices against 66 in the flattened schematic, which raises
+the device-evaluation time at each time point by about 1.7 times: int1_gain takes the same number
+of time points either way (97,389 against 96,521). In boost_step the 439 extracted coupling
+capacitors also add 31 % more time points (33,449 against 25,540; 25,718 with them taken out). The
+whole-modulator density bench takes 370 s a run (median).
 
 ## Using the IP
 
@@ -167,4 +182,4 @@ worst figures (`runs/crossings.csv`):
 | tests/ | measurement tests, their synthetic records (tests/cases, written by make_cases.tcl) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | doc/ | design review, design failures and the layout picture |
-| runs/ | bench run times, the crossing record and the time-step check |
+| runs/ | bench run times (written by bench_times.tcl from a signoff run's folder), the crossing record and the time-step check |
