@@ -27,9 +27,9 @@ before the trim_span row, gave the same figures). Source says what the figure wa
 "extracted OTA" is a bench that contains the first OTA, which then runs as the netlist that Magic
 extracts from `build/layout/ota1.gds` (devices and wiring capacitance), with every other block as
 its hand-written schematic with estimated wire loads; "schematic" is a bench without the first OTA.
-signoff prints "met on the schematic" for every row of `signoff/dsm.toml`, because its other blocks
-are not drawn. Worst is the worst value over the corners and points that the row names, and Where is
-the corner that gave it.
+signoff prints "met on the schematic" for every row of `signoff/dsm.toml`, whose other blocks are
+not drawn, the extracted OTA's rows too. Worst is the worst value over the corners and points that
+the row names, and Where is the corner that gave it.
 
 | Row | Limit | Worst | Where | Range over all runs | Source |
 |---|---|---|---|---|---|
