@@ -27,6 +27,9 @@ proc field {text} {
     return $text
 }
 
+# The configuration's name is the folder's, as signoff names it
+set command "signoff run signoff/[file tail [file normalize $folder]].toml"
+
 puts "bench,runs,median_run_s,slowest_run_s,slowest_run,commit,command,conditions"
 set benches [lsort [glob -nocomplain -types d -directory $spec *]]
 if {$benches eq ""} {
@@ -43,7 +46,7 @@ foreach bench $benches {
             puts stderr "bench_times: $run has no command line (*.log.cmd)"
             exit 1
         }
-        set begin [lindex [lsort -integer [lmap command $commands {file mtime $command}]] 0]
+        set begin [lindex [lsort -integer [lmap line $commands {file mtime $line}]] 0]
         set end 0
         foreach written [glob -nocomplain -types f -directory $run *] {
             set end [expr {max($end, [file mtime $written])}]
@@ -61,7 +64,7 @@ foreach bench $benches {
     }
     set median [math::statistics::median $times]
     puts [join [list [file tail $bench] [llength $times] [format %.0f $median] $worst $slowest \
-        $commit [field "signoff run signoff/dsm.toml"] [field $conditions]] ,]
+        $commit [field $command] [field $conditions]] ,]
 }
 puts [join [list ".ci/run whole" 1 $ci_seconds $ci_seconds "" $commit \
     [field $ci_command] [field $conditions]] ,]
