@@ -217,10 +217,10 @@ Bitstream later than the plan's 30 ns
 -------------------------------------
 
 The architecture's timing has BS change within 30 ns of CLK rising. The comparator bench
-(``bs_after_clk_ns`` in ``signoff run signoff/dsm.toml`` at commit bd4c22a) reads 16.2 ns at
-ff_hot, 21.5 ns at tt, 32.3 ns at ss_cold and 33.3 ns at ss_hot. The comparator clock CLKC rises
-with P1, after the non-overlap gap, 23.3 ns at ss_cold and 23.9 ns at ss_hot, and the latch and the SR latch add
-about 8 ns. The calibration logic samples BS on CLK falling, 488 ns after it rises, so no row
+(``bs_after_clk_ns`` in ``signoff run signoff/dsm.toml`` at commit bd4c22a) reads 16.2 ns at ff_hot,
+21.5 ns at tt, 32.3 ns at ss_cold and 33.3 ns at ss_hot. The comparator clock CLKC rises with P1,
+after the non-overlap gap, 23.3 ns at ss_cold and 23.9 ns at ss_hot, and the latch and the SR latch
+add about 8 ns. The calibration logic samples BS on CLK falling, 488 ns after it rises, so no row
 depends on the 30 ns. Clocking the comparator from P2 falling instead of P1 rising would take the
 gap out of the path; it is not done, and the case is listed in ``signoff/pending`` (``bs_timing``).
 
@@ -232,7 +232,7 @@ xin=-0.5,0.5 -j 2`` at commit bd4c22a, beside other crossing runs), both density
 1.89 V and -40 C and low resistors and capacitors ran past signoff's 30-minute time-out, while the
 other fourteen took about 14 minutes. Scratch copies of the deck cut to 40 clocks took 148 s at
 ff_cold_high and 51 s at tt, alone: 195 accepted time points a clock against 115, nearly all in
-the 50 ns after each clock edge, where the fastest edges of the range are, and 1.8 times the time
+the 50 ns after each clock edge, where the fastest edges of the range are, and 1.7 times the time
 per point. The schematic OTA in the same deck took 129 s, so the extraction is not the cause.
 Nothing in the circuit was wrong; the crossing configuration now doubles signoff's time-outs
 (``patience = 2``), and the two runs were made again.

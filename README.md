@@ -108,7 +108,7 @@ Full scale is REFP - REFN = 0.8 V differential, so the ones-density is (1 + vin/
 ## Commands
 
 You need ngspice, Tcl, GNU make, Magic, Netgen, KLayout and `signoff`, the project's sign-off tool,
-on the PATH, and the sky130A kit under `PDK_ROOT`.
+on the PATH, and the sky130A kit under `PDK_ROOT`. `runs/bench_times.tcl` also needs tcllib.
 
 ```
 make            # draw the first OTA, regenerate the test records, then run the modulator at tt and print its ones-density at +-0.5 of full scale
@@ -147,18 +147,20 @@ crossed (`tests/faults/layout_boost_gates_crossed.patch`), is caught by LVS.
 The four corners of `signoff/dsm.toml` leave out crossings that the specification's ranges allow.
 `crossings/dsm_crossings.toml` includes `signoff/dsm.toml` and adds eight corners: ff at 1.71 V and
 125 C, ff at 1.89 V and -40 C, ss at 1.71 V with low resistors and capacitors at -40 C and 125 C, ff
-at 1.89 V with high ones at -40 C and 125 C, and tt with high and with low ones. `make crossings` runs each block's
-shortest bench and the density bench there, the sensor common mode at VCM +-50 mV and the reference
-common mode at 0.85 V and 0.95 V in the density bench at ss_cold, the change from calibration to
-conversion, and the trim bench with two mismatch samples at ss_cold and ff_hot, with the trim codes
-0 and 63 and with the sensor common mode moved. `crossings/run.tcl` appends every figure and
-signoff's verdict of each row to `runs/crossings.csv` with its commit and command, failures too.
-These runs are outside CI (about six core-hours).
+at 1.89 V with high ones at -40 C and 125 C, and tt with high and with low ones. `make crossings`
+runs each block's shortest bench and the density bench there, the sensor common mode at VCM +-50 mV
+and the reference common mode at 0.85 V and 0.95 V in the density bench at ss_cold, the change from
+calibration to conversion, and the trim bench with two mismatch samples at ss_cold and ff_hot, with
+the trim codes 0 and 63 and with the sensor common mode moved. `crossings/run.tcl` appends every
+figure and signoff's verdict of each row to `runs/crossings.csv` with its commit and command,
+failures too. These runs are outside CI (about six core-hours).
 
-Every crossing run at commit bd4c22a met every row that it judges, on the extracted OTA, except
-that both density runs at ff_cold_high ran past signoff's time-out beside other runs; made again at
-commit d11c7cd, which only doubles the crossing configuration's time-outs, they met it too. The
-worst figures (`runs/crossings.csv`):
+Every crossing run at commit bd4c22a met every row that it judged then, on the extracted OTA where
+the bench holds the first OTA and on the schematic in the blocks group, except that both density
+runs at ff_cold_high ran past signoff's time-out beside other runs; made again at commit d11c7cd,
+which only doubles the crossing configuration's time-outs, they met it too. The trim_span row came
+after these runs, and their spans of up to 28.3 mV would miss it. The worst figures
+(`runs/crossings.csv`):
 
 | Crossing group | Worst figures |
 |---|---|
