@@ -7,7 +7,7 @@ CORNER ?= tt
 
 CROSSING_CORNERS := ff_hot_low,ff_cold_high,ss_cold_lowrc,ss_hot_lowrc,ff_hot_highrc,ff_cold_highrc,tt_highrc,tt_lowrc
 
-.PHONY: all build cases layout modulator test meas-test signoff bench crossings clean
+.PHONY: all build cases layout modulator test meas-test signoff bench crossings cal-flow clean
 
 all: build modulator
 
@@ -62,6 +62,10 @@ crossings:
 	group trim_cm trim --corner ss_cold,ff_hot --samples 2 --at sensor_offset=-0.05,0.05; \
 	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi; \
 	echo "crossings: every group ran"
+
+# Calibration logic through the stock OpenROAD flow, routed and timed at the slow and fast corners
+cal-flow:
+	tclsh flow/cal.tcl
 
 clean:
 	rm -rf build
