@@ -1,0 +1,545 @@
+# Block runs that set the model's parameters
+
+namespace eval blocks {
+    variable root [pwd]
+    variable period 976.5625e-9
+    variable start 4e-6
+}
+
+# Check the settings that signoff gives a command bench
+proc blocks::environment {bench} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    if {![string is double -strict $::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not a number: $::env(SIGNOFF_VDD)"
+    }
+}
+
+# Deck head shared by every block run
+proc blocks::head {title} {
+    return "$title
+.include \"$::env(SIGNOFF_HEADER)\"
+.include \"$::env(SIGNOFF_NETLIST)\"
+"
+}
+
+# Bias, trim DAC and second-OTA bias diode for one integrator, suffix names its nodes
+proc blocks::bias {suffix} {
+    return "
+XB$suffix vdd 0 refp refn vcm$suffix vcmx$suffix ibias$suffix ib2$suffix itrim$suffix bias_gen
+XT$suffix vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 itrim$suffix dinp$suffix dinn$suffix trim_dac
+XIB2$suffix ib2$suffix ib2$suffix 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second OTA's bias diode"
+}
+
+# First integrator with its second-integrator sampling load, suffix names its nodes
+proc blocks::integrator {suffix} {
+    return "
+XIN$suffix vdd 0 inp$suffix inn$suffix refp refn vcmx$suffix bit$suffix bitb$suffix p1 p1b p1d p1db p2 p2b p2d p2db sump$suffix sumn$suffix outp$suffix outn$suffix sc_int1
+XOT$suffix vdd 0 sumn$suffix sump$suffix outp$suffix outn$suffix vcm$suffix ibias$suffix dinp$suffix dinn$suffix p1 p1b p2 p2b cm$suffix cm$suffix ota1
+XLP$suffix outp$suffix vcm$suffix sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XLN$suffix outn$suffix vcm$suffix sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66"
+}
+
+# Supply, references and the clock through the phase generator
+proc blocks::supply {} {
+    variable period
+    variable start
+    return "
+VDD vdd 0 PWL(0 0 1u {vdd})
+VRP refp 0 PWL(0 0 1u 1.3)
+VRN refn 0 PWL(0 0 1u 0.5)
+VCLK clks 0 PULSE(0 {vdd} $start 2n 2n [expr {$period / 2 - 2e-9}] $period)
+RCLK clks clk 50
+XPG vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkc phase_gen"
+}
+
+# Trim pins through 1 kOhm, each a PWL of (time, code) pairs
+proc blocks::trim_pins {schedule} {
+    set text ""
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set points "0 0"
+        set level 0
+        foreach {time code} $schedule {
+            set next [expr {(($code >> $bit) & 1) ? "{vdd}" : 0}]
+            if {$next ne $level} {
+                append points " $time $level [expr {$time + 2e-9}] $next"
+                set level $next
+            }
+        }
+        append text "\nVT$bit ts$bit 0 PWL($points)\nRT$bit ts$bit trim$bit 1k"
+    }
+    return $text
+}
+
+# Effective gain at one level: two integrators held at +-level per side
+#
+# Inputs equal the references, so no charge moves except over the ramp clocks, each of which
+# moves every output 40 mV. The hold is 16 clocks, against 64 for the int1_gain row: the
+# virtual-ground error is then still within 1.5 dB of its settled value, on the low side.
+proc blocks::gain_deck {path level} {
+    variable period
+    variable start
+    set ramp [expr {round($level / 0.04)}]
+    set first 8
+    set hold 16
+    set ramp_time [expr {$start + ($first + 0.5) * $period + 100e-9}]
+    set hold_time [expr {$start + ($first + $ramp + 0.5) * $period + 100e-9}]
+    set last [expr {$first + $ramp + $hold}]
+    set channel [open $path w]
+    puts $channel [blocks::head "Model block run: first-integrator gain at $level V per side"]
+    puts $channel [blocks::supply]
+    puts $channel [blocks::bias _u]
+    puts $channel [blocks::bias _d]
+    puts $channel [blocks::trim_pins {1e-6 32}]
+    puts $channel "
+* Bit high for the upper level and low for the lower one, 30 ns after the first clock edge
+VBU bit_u 0 PWL(0 0 [expr {$start + 30e-9}] 0 [expr {$start + 32e-9}] {vdd})
+VBUB bitb_u 0 0
+VBD bit_d 0 0
+VBDB bitb_d 0 PWL(0 0 [expr {$start + 30e-9}] 0 [expr {$start + 32e-9}] {vdd})
+
+* Inputs at the references, 0.16 V further out per side over the ramp clocks
+VIUP viup 0 PWL(0 0 1u 1.3 $ramp_time 1.3 [expr {$ramp_time + 2e-9}] 1.46 $hold_time 1.46 [expr {$hold_time + 2e-9}] 1.3)
+VIUN viun 0 PWL(0 0 1u 0.5 $ramp_time 0.5 [expr {$ramp_time + 2e-9}] 0.34 $hold_time 0.34 [expr {$hold_time + 2e-9}] 0.5)
+VIDP vidp 0 PWL(0 0 1u 0.5 $ramp_time 0.5 [expr {$ramp_time + 2e-9}] 0.34 $hold_time 0.34 [expr {$hold_time + 2e-9}] 0.5)
+VIDN vidn 0 PWL(0 0 1u 1.3 $ramp_time 1.3 [expr {$ramp_time + 2e-9}] 1.46 $hold_time 1.46 [expr {$hold_time + 2e-9}] 1.3)
+RIUP viup inp_u 1k
+RIUN viun inn_u 1k
+RIDP vidp inp_d 1k
+RIDN vidn inn_d 1k"
+    puts $channel [blocks::integrator _u]
+    puts $channel [blocks::integrator _d]
+    set end [expr {$start + $last * $period + 20e-9}]
+    puts $channel "
+.options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu
+.save v(sump_u) v(sumn_u) v(outp_u) v(outn_u) v(sump_d) v(sumn_d) v(outp_d) v(outn_d)
+.tran 1n $end 0 50n
+
+.control
+set num_threads=1
+run
+let dvg = ((v(sump_u) - v(sumn_u)) - (v(sump_d) - v(sumn_d))) * 1e6
+let ou = v(outp_u) - v(outn_u)
+let od = v(outp_d) - v(outn_d)
+let vg_a = -1e9
+let vg_b = -1e9
+let vu = -1e9
+let vd = -1e9
+meas tran vg_a find dvg at=[expr {$start + ($last - 1) * $period - 5e-9}]
+meas tran vg_b find dvg at=[expr {$start + $last * $period - 5e-9}]
+meas tran vu find ou at=[expr {$start + $last * $period - 5e-9}]
+meas tran vd find od at=[expr {$start + $last * $period - 5e-9}]
+if (vg_a eq -1e9) or (vg_b eq -1e9) or (vu eq -1e9) or (vd eq -1e9)
+  echo \"gain: measure failed\"
+  quit 1
+end
+echo \"vg_uv = \$&vg_b\"
+echo \"previous_uv = \$&vg_a\"
+echo \"upper_v = \$&vu\"
+echo \"lower_v = \$&vd\"
+quit 0
+.endc
+.end"
+    close $channel
+    return [expr {$ramp / 4.0 * 0.16}]
+}
+
+# Trim slope, offset, charge ratio and settling: one integrator, bit held high
+#
+# With the input at the references, the only charge each clock is b1 times the offset, so the
+# output drifts by b1 * offset per clock. Code 0 runs for 16 clocks, then code 63 for 16. At
+# clock 33 the input steps 1.2 V differential for one clock, the largest that a -6 dBFS input
+# meets, and the virtual-ground error at the end of that phase 2 gives the settling error.
+proc blocks::step_deck {path} {
+    variable period
+    variable start
+    set swap [expr {$start + 16.75 * $period}]
+    set step_on [expr {$start + 32.5 * $period + 100e-9}]
+    set step_off [expr {$start + 33.5 * $period + 100e-9}]
+    set channel [open $path w]
+    puts $channel [blocks::head "Model block run: trim slope, charge ratio and settling"]
+    puts $channel [blocks::supply]
+    puts $channel [blocks::bias _s]
+    puts $channel [blocks::trim_pins [list 1e-6 0 $swap 63]]
+    puts $channel "
+VBS bit_s 0 PWL(0 0 [expr {$start + 30e-9}] 0 [expr {$start + 32e-9}] {vdd})
+VBSB bitb_s 0 0
+VISP visp 0 PWL(0 0 1u 1.3 $step_on 1.3 [expr {$step_on + 2e-9}] 0.7 $step_off 0.7 [expr {$step_off + 2e-9}] 1.3)
+VISN visn 0 PWL(0 0 1u 0.5 $step_on 0.5 [expr {$step_on + 2e-9}] 1.1 $step_off 1.1 [expr {$step_off + 2e-9}] 0.5)
+RISP visp inp_s 1k
+RISN visn inn_s 1k"
+    puts $channel [blocks::integrator _s]
+    set end [expr {$start + 36 * $period + 20e-9}]
+    puts $channel "
+.options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu
+.save v(sump_s) v(sumn_s) v(outp_s) v(outn_s)
+.tran 1n $end 0 50n
+
+.control
+set num_threads=1
+run
+let vo = v(outp_s) - v(outn_s)
+let vg = (v(sump_s) - v(sumn_s)) * 1e6"
+    foreach clock {8 16 24 32 33 34 35} {
+        set time [expr {$start + $clock * $period - 5e-9}]
+        puts $channel "let out_$clock = -1e9
+let vg_$clock = -1e9
+meas tran out_$clock find vo at=$time
+meas tran vg_$clock find vg at=$time
+if (out_$clock eq -1e9) or (vg_$clock eq -1e9)
+  echo \"step: measure failed at clock $clock\"
+  quit 1
+end
+echo \"out_$clock = \$&out_$clock\"
+echo \"vg_uv_$clock = \$&vg_$clock\""
+    }
+    puts $channel "quit 0
+.endc
+.end"
+    close $channel
+}
+
+# Noise across both sampling capacitors, phase 1 and phase 2 held
+#
+# ngspice has no periodic noise analysis, so the sampled noise is estimated from .noise of each
+# phase's network held static: the integrated noise across the capacitors is what each phase
+# leaves on them when it opens. Phase 1 gives the switches' and source's kT/C. Phase 2 gives the
+# first OTA's noise with the reference switches', and its low-frequency spectrum the flicker.
+proc blocks::noise_deck {path} {
+    # Name the boost integrators' summing nodes as the netlist does
+    # Magic's extraction flattens the OTA, so a node xbna.sum of the schematic is xbna_sum there.
+    set channel [open $::env(SIGNOFF_NETLIST) r]
+    set netlist [read $channel]
+    close $channel
+    set join [expr {[regexp -nocase {xbna_sum} $netlist] ? "_" : "."}]
+
+    set channel [open $path w]
+    puts $channel [blocks::head "Model block run: noise of the first integrator in each phase"]
+    puts $channel "
+.param phase=1
+VDD vdd 0 {vdd}
+VRP refp 0 1.3
+VRN refn 0 0.5"
+    puts $channel [blocks::bias ""]
+    puts $channel "
+* Trim code 32
+RT5 vdd trim5 1k
+RT4 trim4 0 1k
+RT3 trim3 0 1k
+RT2 trim2 0 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k"
+    puts $channel "
+* Phases held through 50 Ohm at the chosen phase's levels
+VP1 p1s 0 {(phase == 1) ? vdd : 0}
+VP1B p1bs 0 {(phase == 1) ? 0 : vdd}
+VP2 p2s 0 {(phase == 1) ? 0 : vdd}
+VP2B p2bs 0 {(phase == 1) ? vdd : 0}
+RP1 p1s p1 50
+RP1B p1bs p1b 50
+RP2 p2s p2 50
+RP2B p2bs p2b 50
+VBIT bit 0 {vdd}
+VBITB bitb 0 0
+
+* Sensor at VCM through 1 kOhm per side, the noise analysis's input
+VIN vins 0 DC 0 AC 1
+EIP vinp vcm vins 0 0.5
+EIN vinn vcm vins 0 -0.5
+RIP vinp inp 1k
+RIN vinn inn 1k
+XINT vdd 0 inp inn refp refn vcmx bit bitb p1 p1b p1 p1b p2 p2b p2 p2b sump sumn outp outn sc_int1
+XOTA vdd 0 sumn sump outp outn vcm ibias dinp dinn p1 p1b p2 p2b cmo cmc ota1
+VCI cmc cmo 0
+XLP outp vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XLN outn vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+
+* Operating point through 1 GH paths, which set the floating nodes and carry no signal above 1 Hz
+BDP sdp 0 V={v(vcmx) + (v(outp) - v(outn))}
+BDN sdn 0 V={v(vcmx) - (v(outp) - v(outn))}
+LDP sdp sump 1g
+LDN sdn sumn 1g
+BCM scm 0 V={v(xota.vbp) + (v(outp) + v(outn))/2 - v(vcm)}
+LCM scm cmc 1g
+BBNA sna 0 V={v(xota.vba) + v(dinp) - v(xota.vrn)}
+BBNB snb 0 V={v(xota.vba) + v(dinn) - v(xota.vrn)}
+BBPA spa 0 V={v(xota.vbb) + v(xota.ya) - v(xota.vrp)}
+BBPB spb 0 V={v(xota.vbb) + v(xota.yb) - v(xota.vrp)}
+LBNA sna xota.xbna${join}sum 1g
+LBNB snb xota.xbnb${join}sum 1g
+LBPA spa xota.xbpa${join}sum 1g
+LBPB spb xota.xbpb${join}sum 1g
+
+* Voltage across both sampling capacitors, differential; a behavioural sum that loads no node
+BCS across 0 V={v(xint.lp) - v(xint.rp) - v(xint.ln) + v(xint.rn)}
+
+.control
+set num_threads=1
+op
+print v(outp) v(outn) v(xota.gna) v(xota.gpa)
+if (v(xota.gna) > vdd - 0.1) or (v(xota.gpa) < 0.1)
+  echo \"noise: a boost gate sits at a rail in phase 1\"
+  quit 1
+end
+noise v(across) vin dec 10 1 10g
+setplot noise2
+* ngspice gives the integrated noise as an rms voltage
+let total_p1 = onoise_total * onoise_total
+echo \"noise_p1_v2 = \$&total_p1\"
+alterparam phase=2
+reset
+op
+print v(outp) v(outn) v(xota.gna) v(xota.gpa)
+if (v(xota.gna) > vdd - 0.1) or (v(xota.gpa) < 0.1)
+  echo \"noise: a boost gate sits at a rail in phase 2\"
+  quit 1
+end
+noise v(across) vin dec 10 1e5 10g
+setplot noise4
+let total_p2 = onoise_total * onoise_total
+echo \"noise_p2_v2 = \$&total_p2\"
+noise v(across) vin dec 10 1 1e5
+setplot noise5
+let density = onoise_spectrum * onoise_spectrum
+* Read 10 Hz, 100 Hz, 1 kHz and 100 kHz by index, since measure does not take a noise analysis
+let s10 = density\[10\]
+let s100 = density\[20\]
+let s1k = density\[30\]
+let s100k = density\[50\]
+let f10 = frequency\[10\]
+let f100k = frequency\[50\]
+if (abs(f10 - 10) > 1e-6) or (abs(f100k - 1e5) > 1e-2)
+  echo \"noise: the spectrum's points are not where they were expected\"
+  quit 1
+end
+echo \"density_10_v2hz = \$&s10\"
+echo \"density_100_v2hz = \$&s100\"
+echo \"density_1k_v2hz = \$&s1k\"
+echo \"density_100k_v2hz = \$&s100k\"
+quit 0
+.endc
+.end"
+    close $channel
+}
+
+# Second OTA's gain in its integrator on phase 2's load, at 1 kHz
+proc blocks::int2_deck {path} {
+    set channel [open $path w]
+    puts $channel [blocks::head "Model block run: second-OTA gain"]
+    puts $channel "
+VDD vdd 0 {vdd}
+VREFP refp 0 1.3
+VREFN refn 0 0.5
+XBIAS vdd 0 refp refn vcm vcmx ib1 ib itrim bias_gen
+XIB1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first OTA's bias diode
+XTRIM vdd itrim itrim vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC's reference diode
+VP1 p1 0 0
+VP1B p1b 0 {vdd}
+VP2 p2 0 {vdd}
+VP2B p2b 0 0
+XDUT vdd 0 xinp xinn outp outn vcm ib p1 p1b p2 p2b cmo cmc ota2
+XCMP vdd 0 outp outn 0 bs bit bitb comparator
+XCIP sump outp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCIN sumn outn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCSP sump vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCSN sumn vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCDP sump refp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCDN sumn refn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
+* Operating point through 1 GH paths, as in the stability bench
+LFP sump outp 1G
+LFN sumn outn 1G
+ECM cmodc 0 vol='v(xdut.vbcm)+(v(outp)+v(outn))/2-v(vcm)'
+LCM cmodc cmo 1G
+VZC cmc cmo 0
+
+* Differential drive at the OTA inputs
+VZP xinn sump dc 0 ac 0.5
+VZN xinp sumn dc 0 ac 0.5 180
+
+.control
+set num_threads=1
+ac lin 1 1k 1k
+let gain = (outp - outn) / (xinp - xinn)
+let gain_db = db(gain)
+echo \"int2_gain_db = \$&gain_db\"
+quit 0
+.endc
+.end"
+    close $channel
+}
+
+# Run decks in parallel, one ngspice thread each, and collect their 'name = value' lines
+proc blocks::run {decks} {
+    variable pending
+    variable output
+    set directory $::env(SIGNOFF_DIR)
+    set pending 0
+    array unset output
+    foreach name $decks {
+        set channel [open "|ngspice -b [file join $directory $name.sp] 2>@1" r]
+        fconfigure $channel -blocking 0
+        set output($name) ""
+        fileevent $channel readable [list blocks::collect $name $channel]
+        incr pending
+        puts "blocks: started $name"
+        flush stdout
+    }
+    while {$pending > 0} {
+        vwait [namespace current]::pending
+    }
+
+    # Write each log, and fail on a run that failed
+    set results [dict create]
+    foreach name $decks {
+        set log [open [file join $directory $name.log] w]
+        puts -nonewline $log $output($name)
+        close $log
+        if {[info exists output($name,error)]} {
+            error "ngspice failed on $name ($output($name,error)); see $name.log"
+        }
+
+        # Fail on a line that makes the run's figures worthless, even where ngspice carried on
+        foreach line [split $output($name) "\n"] {
+            if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|simulation\(s\) aborted|Timestep too small|no such command} $line]} {
+                error "ngspice reported '[string trim $line]' on $name; see $name.log"
+            }
+        }
+        set values [dict create]
+        foreach line [split $output($name) "\n"] {
+            if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> key value]} {
+                if {![string is double -strict $value]} {
+                    error "$name printed $key = $value, not a number"
+                }
+                dict set values $key $value
+            }
+        }
+        dict set results $name $values
+    }
+    return $results
+}
+
+proc blocks::collect {name channel} {
+    variable pending
+    variable output
+    append output($name) [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            set output($name,error) [string range [string trim $message] 0 200]
+        }
+        puts "blocks: $name done"
+        flush stdout
+        incr pending -1
+    }
+}
+
+# Take one figure of a run, failing when it is missing
+proc blocks::figure {results name key} {
+    if {![dict exists $results $name $key]} {
+        error "$name printed no $key"
+    }
+    return [dict get $results $name $key]
+}
+
+# Model parameters from the block runs
+proc blocks::parameters {results levels} {
+    variable period
+    set parameters [dict create]
+
+    # Gain at each level, from the virtual-ground difference against the output difference
+    set index 0
+    foreach level $levels name {low high} {
+        set run gain_$index
+        set vg [expr {abs([blocks::figure $results $run vg_uv]) * 1e-6}]
+        set swing [expr {[blocks::figure $results $run upper_v] - [blocks::figure $results $run lower_v]}]
+        if {$vg <= 0} {
+            error "$run reads no virtual-ground difference"
+        }
+        set gain_db [expr {20 * log10($swing / $vg)}]
+        dict set parameters int1_gain_${name}_db [format %.2f $gain_db]
+        dict set parameters int1_level_${name}_v [format %.4f [expr {$swing / 2.0}]]
+        incr index
+    }
+
+    # Charge ratio from the step, corrected by the drift at code 63
+    set drift0 [expr {([blocks::figure $results step out_16] - [blocks::figure $results step out_8]) / 8.0}]
+    set drift63 [expr {([blocks::figure $results step out_32] - [blocks::figure $results step out_24]) / 8.0}]
+    set moved [expr {[blocks::figure $results step out_34] - [blocks::figure $results step out_33]}]
+    set b1 [expr {($moved - $drift63) / -1.2}]
+    if {$b1 <= 0.0 || $b1 >= 1.0} {
+        error [format "the step gives a charge ratio of %.4f, outside any working loop" $b1]
+    }
+    dict set parameters b1 [format %.5f $b1]
+
+    # Offset at codes 0 and 63, then the mid-code offset and the LSB
+    set offset0 [expr {$drift0 / $b1}]
+    set offset63 [expr {$drift63 / $b1}]
+    dict set parameters offset_v [format %.4e [expr {($offset0 + $offset63) / 2.0}]]
+    dict set parameters trim_lsb_v [format %.4e [expr {($offset0 - $offset63) / 63.0}]]
+
+    # Settling error: the step's virtual-ground error against the clocks on either side
+    set settled [expr {([blocks::figure $results step vg_uv_33] + [blocks::figure $results step vg_uv_35]) / 2.0}]
+    set residue [expr {abs([blocks::figure $results step vg_uv_34] - $settled) * 1e-6}]
+    dict set parameters int1_settle_error [format %.3e [expr {$residue / 1.2}]]
+
+    # Second integrator
+    dict set parameters int2_gain_db [format %.2f [blocks::figure $results int2 int2_gain_db]]
+
+    # Noise: what each phase leaves on the capacitors, phase 2 above 100 kHz with the white floor
+    # below it, so that the flicker is not counted twice
+    set phase1 [blocks::figure $results noise noise_p1_v2]
+    set phase2 [blocks::figure $results noise noise_p2_v2]
+    set floor [blocks::figure $results noise density_100k_v2hz]
+    set white [expr {sqrt($phase1 + $phase2 + $floor * 1e5)}]
+    dict set parameters noise_white_v [format %.4e $white]
+
+    # Flicker coefficient, the largest of K = (S(f) - floor) f at 10 Hz, 100 Hz and 1 kHz
+    set flicker 0.0
+    foreach frequency {10 100 1k} hertz {10 100 1000} {
+        set density [blocks::figure $results noise density_${frequency}_v2hz]
+        set flicker [expr {max($flicker, ($density - $floor) * $hertz)}]
+    }
+    dict set parameters flicker_k_v2 [format %.4e $flicker]
+    return $parameters
+}
+
+# Write a parameter file for the model
+proc blocks::write_parameters {path parameters comment} {
+    set channel [open $path w]
+    puts $channel "# $comment"
+    dict for {name value} $parameters {
+        puts $channel "$name $value"
+    }
+    close $channel
+}
+
+# Write every block run's deck, returning the runs' names and the gain levels
+proc blocks::decks {} {
+    set directory $::env(SIGNOFF_DIR)
+    set levels {}
+    foreach index {0 1} level {0.16 0.32} {
+        lappend levels [blocks::gain_deck [file join $directory gain_$index.sp] $level]
+    }
+    blocks::step_deck [file join $directory step.sp]
+    blocks::noise_deck [file join $directory noise.sp]
+    blocks::int2_deck [file join $directory int2.sp]
+    return [list {gain_0 gain_1 step noise int2} $levels]
+}
+
+# Model parameters of this corner, with the swing limits of the architecture's budget
+proc blocks::model_parameters {results levels seed} {
+    set parameters [blocks::parameters $results $levels]
+    dict set parameters int1_swing_v 0.7
+    dict set parameters int2_swing_v 0.8
+    dict set parameters seed $seed
+    blocks::write_parameters [file join $::env(SIGNOFF_DIR) model.par] $parameters \
+        "model parameters from the block runs in this folder; noise estimated from .noise with flicker plus kT/C; swing limits from the architecture's budget"
+    dict for {name value} $parameters {
+        puts "blocks: $name $value"
+    }
+    return $parameters
+}
