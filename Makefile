@@ -7,7 +7,7 @@ CORNER ?= tt
 
 CROSSING_CORNERS := ff_hot_low,ff_cold_high,ss_cold_lowrc,ss_hot_lowrc,ff_hot_highrc,ff_cold_highrc,tt_highrc,tt_lowrc
 
-.PHONY: all build cases layout modulator test meas-test signoff bench crossings cal-flow clean
+.PHONY: all build cases layout modulator test meas-test signoff bench crossings cal-flow density-sweep boost-step-wave model-spectrum datasheet clean
 
 all: build modulator
 
@@ -66,6 +66,23 @@ crossings:
 # Calibration logic through the stock OpenROAD flow, routed and timed at the slow and fast corners
 cal-flow:
 	tclsh flow/cal.tcl
+
+# Ones-density against DC input at tt on transistors, recorded in runs/density_sweep.csv
+# Ten runs, two at a time, about 27 minutes
+density-sweep: layout
+	tclsh runs/density_sweep.tcl
+
+# Boost step waveform of the extracted first OTA at tt, recorded in runs/boost_step_tt.csv
+boost-step-wave: layout
+	tclsh runs/boost_step.tcl
+
+# Model spectrum at -6 dBFS at tt, recorded in runs/model_spectrum_tt.csv
+model-spectrum: layout
+	tclsh runs/model_spectrum.tcl -run
+
+# Datasheet plots from the records in runs/
+datasheet:
+	tclsh doc/plots.tcl
 
 clean:
 	rm -rf build

@@ -51,7 +51,7 @@ if {[catch {
     set vdd $::env(SIGNOFF_VDD)
 
     # Transistor runs and block runs together, in parallel
-    lassign [blocks::decks] runs levels
+    lassign [blocks::decks 0] runs levels
     foreach xin $inputs name {upper lower} {
         density_deck [file join $directory $name.sp] $xin [file join $directory $name.txt]
         lappend runs $name

@@ -452,7 +452,8 @@ proc blocks::parameters {results levels} {
 
     # Gain at each level, from the virtual-ground difference against the output difference
     set index 0
-    foreach level $levels name {low high} {
+    foreach level $levels {
+        set name [lindex {low high} $index]
         set run gain_$index
         set vg [expr {abs([blocks::figure $results $run vg_uv]) * 1e-6}]
         set swing [expr {[blocks::figure $results $run upper_v] - [blocks::figure $results $run lower_v]}]
@@ -463,6 +464,20 @@ proc blocks::parameters {results levels} {
         dict set parameters int1_gain_${name}_db [format %.2f $gain_db]
         dict set parameters int1_level_${name}_v [format %.4f [expr {$swing / 2.0}]]
         incr index
+    }
+
+    # Without the gain runs, take one gain from the step's output and virtual-ground moves
+    # The boost has had one clock to follow the step, so this reads low.
+    if {[llength $levels] == 0} {
+        set swing [expr {abs([blocks::figure $results step out_35] - [blocks::figure $results step out_33])}]
+        set vg [expr {abs([blocks::figure $results step vg_uv_35] - [blocks::figure $results step vg_uv_33]) * 1e-6}]
+        if {$vg <= 0} {
+            error "the step reads no virtual-ground move"
+        }
+        foreach name {low high} level {0.3 0.6} {
+            dict set parameters int1_gain_${name}_db [format %.2f [expr {20 * log10($swing / $vg)}]]
+            dict set parameters int1_level_${name}_v $level
+        }
     }
 
     # Charge ratio from the step, corrected by the drift at code 63
@@ -488,6 +503,10 @@ proc blocks::parameters {results levels} {
 
     # Second integrator
     dict set parameters int2_gain_db [format %.2f [blocks::figure $results int2 int2_gain_db]]
+
+    if {![dict exists $results noise]} {
+        return $parameters
+    }
 
     # Noise: what each phase leaves on the capacitors, phase 2 above 100 kHz with the white floor
     # below it, so that the flicker is not counted twice
@@ -517,17 +536,24 @@ proc blocks::write_parameters {path parameters comment} {
     close $channel
 }
 
-# Write every block run's deck, returning the runs' names and the gain levels
-proc blocks::decks {} {
+# Write the block runs' decks, returning the runs' names and the gain levels
+# A run without noise needs neither the noise run nor the gain runs, whose gains above 100 dB do
+# not move a count of 256 clocks, so it takes the step's gain.
+proc blocks::decks {{noise 1}} {
     set directory $::env(SIGNOFF_DIR)
+    set runs {step int2}
     set levels {}
-    foreach index {0 1} level {0.16 0.32} {
-        lappend levels [blocks::gain_deck [file join $directory gain_$index.sp] $level]
-    }
     blocks::step_deck [file join $directory step.sp]
-    blocks::noise_deck [file join $directory noise.sp]
     blocks::int2_deck [file join $directory int2.sp]
-    return [list {gain_0 gain_1 step noise int2} $levels]
+    if {$noise} {
+        foreach index {0 1} level {0.16 0.32} {
+            lappend levels [blocks::gain_deck [file join $directory gain_$index.sp] $level]
+            lappend runs gain_$index
+        }
+        blocks::noise_deck [file join $directory noise.sp]
+        lappend runs noise
+    }
+    return [list $runs $levels]
 }
 
 # Model parameters of this corner, with the swing limits of the architecture's budget
@@ -536,8 +562,13 @@ proc blocks::model_parameters {results levels seed} {
     dict set parameters int1_swing_v 0.7
     dict set parameters int2_swing_v 0.8
     dict set parameters seed $seed
+    if {[dict exists $parameters noise_white_v]} {
+        set comment "noise estimated from .noise with flicker plus kT/C"
+    } else {
+        set comment "no noise, and the first integrator's gain from the step alone"
+    }
     blocks::write_parameters [file join $::env(SIGNOFF_DIR) model.par] $parameters \
-        "model parameters from the block runs in this folder; noise estimated from .noise with flicker plus kT/C; swing limits from the architecture's budget"
+        "model parameters from the block runs in this folder; $comment; swing limits from the architecture's budget"
     dict for {name value} $parameters {
         puts "blocks: $name $value"
     }

@@ -24,8 +24,8 @@ runs of the plan, not from this design's benches.
      - Bias start-up within 10 us. The density bench powers up from a 1 us supply ramp, converts zero
        input for 64 clocks, then steps to the input for 32 settling and 256 counted clocks. The
        calibration waits 256 clocks and runs six windows of 288 clocks (1984 clocks in all).
-     - ``bias_start`` (1 us and 1 ms ramps), ``density`` and ``function_tt`` from power-up. The
-       calibration case is pending (``cal_logic``).
+     - ``bias_start`` (1 us and 1 ms ramps), ``density`` and ``function_tt`` from power-up, and the
+       ``cal_bench`` case whose model gives wrong bits for the first 60 clocks.
    * - R2
      - A trim unit current that followed the input pair's bias gave a span of +-9.3 mV cold and
        +-15.9 mV hot, leaving up to 0.7 mV after trim.
@@ -49,7 +49,8 @@ runs of the plan, not from this design's benches.
      - Serious
      - SQNR budgeted at 85 dB, circuit noise held to 13 uV at 125 C, resonator zeros to be tried with
        the model.
-     - Pending (``model``, ``dsm:spec:sndr``).
+     - ``sndr`` at every corner, and the model bench's ``sqnr_db``, the same record with the circuit
+       noise off. The resonator zeros are not tried.
    * - R5
      - 55 dB of plain gain times a boost of 30 left about 78 dB hot against the 80 dB row.
      - Serious
@@ -69,7 +70,7 @@ runs of the plan, not from this design's benches.
        0.008 agreement row.
      - Minor
      - The agreement bench starts the model from the transistors' integrator states.
-     - Pending (``agreement_bench``).
+     - ``agreement`` at every corner.
    * - R8
      - 80 dB at 0.3 V per side is a 60 uV virtual-ground difference, below the default tolerance.
      - Minor
@@ -81,7 +82,8 @@ runs of the plan, not from this design's benches.
      - Minor
      - Swing of +-0.35 V per side at ss_cold, gain measured at +-0.32 V per side, the model takes
        gain against output level.
-     - ``int1_gain`` at ss_cold. The model's part is pending (``model``).
+     - ``int1_gain`` at ss_cold, and the model bench, which measures the gain at 0.16 and 0.32 V per
+       side and gives ``thd_stretch``.
    * - R10
      - On phase 1 the feedback factor is about 0.9, so the unity-gain frequency is twice that of
        phase 2 while the boost capacitors load the cascode nodes.
@@ -93,8 +95,12 @@ runs of the plan, not from this design's benches.
        offset beyond +-12 mV ended with no flag.
      - Minor
      - Saturate the neighbour code, keep 63 where the search ends there, assert CAL_RANGE at 0 or 63.
-     - The trim search saturates its neighbour (measurement tests). The logic is pending
-       (``cal_logic``).
+       The logic also stands in for code 0's window: the sum falls by the same step at each code, so
+       a rejected MSB trial stores its magnitude over 64 in code 0's place, and the usual comparison
+       picks code 0 or 1. Without it, offsets near -11.5 mV ended at code 0 with 0.50 to 0.52 mV
+       left in 8 of 80 model runs.
+     - The trim search saturates its neighbour (measurement tests), and ``cal_bench`` runs offsets of
+       +-11.3, +-11.8, -11.48 and +-13 mV.
    * - R12
      - A drawn first OTA needs a configuration of kind analog with its own locked limits.
      - Minor
@@ -109,7 +115,8 @@ runs of the plan, not from this design's benches.
        input device whose gate is the first OTA's INP (the OTA's DINP port), a 0 into DINN. The search
        of the trim bench keeps a trial bit while the offset at the trial code is still positive, and
        works on offsets measured on the transistors.
-     - ``trim`` and the search cases of the measurement tests. The logic is pending (``cal_logic``).
+     - ``trim``, the search cases of the measurement tests, and ``cal_bench``, whose planted fault
+       reverses the decision.
    * - T2
      - Only REFP - REFN was fixed. A reference centred on VDD/2, or REFN at 0 V, moves VCM and both
        OTAs' output common mode, and at VCM = 0.4 V the first OTA cannot swing.

@@ -236,3 +236,38 @@ the 50 ns after each clock edge, where the fastest edges of the range are, and 1
 per point. The schematic OTA in the same deck took 129 s, so the extraction is not the cause.
 Nothing in the circuit was wrong; the crossing configuration now doubles signoff's time-outs
 (``patience = 2``), and the two runs were made again.
+
+Model parameters silently left at their defaults
+------------------------------------------------
+
+The first model record at tt (``signoff sim signoff/dsm.toml model --corner tt``) read an SNDR of
+-11 dB. Icarus compares a string against string literals in a ``case`` statement as bit vectors of
+different widths, so every line of the parameter file went to no branch, vvp printed a run-time
+error for each line and carried on, and exited with 0. The model then ran on its defaults and the
+calibration ended at code 0. The parameters are now set through an ``if`` chain, and the model
+bench and the agreement bench fail on any line of a vvp log that holds ``ERROR``. The same record
+then read 82.9 dB.
+
+Noise totals read as powers
+---------------------------
+
+The first noise block run put 6.1e-5 V2 across both sampling capacitors in phase 1, about 15,000
+times their kT/C. ngspice gives the integrated noise of ``.noise`` (``onoise_total``) as an rms
+voltage, not a power. Squared, it reads 3.77e-9 V2 at tt against 2kT/C = 4.1e-9 V2 for 2 pF, and
+the block run now squares it. ``meas`` does not take a noise analysis either, so the spectrum's
+points at 10 Hz, 100 Hz, 1 kHz and 100 kHz are read by index, and the run checks their
+frequencies.
+
+Boost summing nodes left floating in the noise run
+--------------------------------------------------
+
+The noise block run holds the phases static and sets the floating nodes' operating point through
+1 GH paths, as the OTA's stability bench does. The first version named the boost integrators'
+summing nodes as the schematic does (``xota.xbna.sum``). In Magic's extraction the OTA is flat and
+the node is ``xbna_sum``, so ngspice made new, unconnected nodes and the boost integrators had no DC
+path. At ss_cold the operating point then left the flicker spectrum four decades low (6.6e-17
+V2/Hz at 10 Hz against 2.7e-13 once mended), and the model's SNDR there was optimistic. signoff
+renames such nodes in the decks that it runs, but not in a command bench's own decks. The block run
+now takes the separator from the netlist, prints both boost gates' operating points and fails when
+either sits at a rail. The model bench's runs also fail on any ngspice line that reports an error
+or a fatal model check, as signoff does for its decks.
