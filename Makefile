@@ -7,7 +7,7 @@ CORNER ?= tt
 
 CROSSING_CORNERS := ff_hot_low,ff_cold_high,ss_cold_lowrc,ss_hot_lowrc,ff_hot_highrc,ff_cold_highrc,tt_highrc,tt_lowrc
 
-.PHONY: all build cases layout modulator test meas-test signoff bench crossings cal-flow density-sweep boost-step-wave model-spectrum datasheet clean
+.PHONY: all build cases layout modulator test meas-test signoff bench crossings cal-flow density-sweep boost-step-wave model-spectrum cal-transistor datasheet clean
 
 all: build modulator
 
@@ -79,6 +79,11 @@ boost-step-wave: layout
 # Model spectrum at -6 dBFS at tt, recorded in runs/model_spectrum_tt.csv
 model-spectrum: layout
 	tclsh runs/model_spectrum.tcl -run
+
+# Start-up calibration on transistors at tt, the logic in d_cosim, recorded in runs/cal_transistor.csv
+# Two runs at a time, about 35 minutes
+cal-transistor: layout
+	tclsh runs/cal_transistor.tcl
 
 # Datasheet plots from the records in runs/
 datasheet:
