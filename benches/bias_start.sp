@@ -16,13 +16,17 @@ XD1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 VS2 ib2 d2 0
 XD2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VS3 d3 itrim 0
-XD3 d3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3 d3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ the trim DAC's reference diode
 
 * sampling and CMFB capacitor loads
 XCS1 vcmx 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XCS2 vcmx 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XCC vcm 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 
+* Integrate with Gear steps
+* Trapezoidal steps of up to 3 ns left an error current in the sense sources that decayed over tens
+* of microseconds and read as a late start.
+.option method=gear
 .tran 20n {tstop} 0 {tstop/20000}
 
 .control

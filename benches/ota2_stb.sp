@@ -12,7 +12,7 @@ VREFN refn 0 0.5
 * bias and VCM from bias_gen, the first OTA's bias line on its diode
 XBIAS vdd 0 refp refn vcm vcmx ib1 ib itrim bias_gen
 XIB1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first OTA's bias diode
-XTRIM vdd itrim itrim vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC's reference diode
+XTRIM vdd itrim itrim vdd sky130_fd_pr__pfet_01v8 W=9 L=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ trim DAC's reference diode
 
 VP1 p1 0 {ph1}
 VP1B p1b 0 {vdd-ph1}

@@ -12,8 +12,10 @@ XMIN IN BITD SOURCE VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.
 
 .subckt trim_dac VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF IP IN
 
-* reference diode, 2 uA from the bias generator
-XMREF IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference diode, 1.9 uA from the bias generator
+* Nine unit fingers make the ratio to a bit a count of equal devices. A W=2 L=4 diode against
+* the L=20 units set it through the threshold difference, 16 % high at tt.
+XMREF IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
 
 * cascode bias, a unit-sized diode at four times the unit current
 XMQ CB IREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 nf=4 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ four unit fingers
@@ -21,7 +23,7 @@ XMNB CB CB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 XMNC CASCODE CB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD CASCODE CASCODE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gate near 0.15 V, unit sources keep 0.3 V or more
 
-* bit sources, 2^i unit fingers of 1/20 um each, about 0.23 uA a finger
+* bit sources, 2^i unit fingers of 1/20 um each, about 0.21 uA a finger
 * A finger carries its own share of the area in the kit's mismatch model, so a bit of 2^i fingers
 * draws the spread of 2^i parallel units. L is long for matching.
 XS0 M0 IREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

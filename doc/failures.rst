@@ -271,3 +271,93 @@ renames such nodes in the decks that it runs, but not in a command bench's own d
 now takes the separator from the netlist, prints both boost gates' operating points and fails when
 either sits at a rail. The model bench's runs also fail on any ngspice line that reports an error
 or a fatal model check, as signoff does for its decks.
+
+Trim span high on the nominal netlist
+-------------------------------------
+
+The trim_span row read 24.2 to 30.5 mV over the eight samples at tt (signoff run at bd4c22a)
+against 21.6 to 26.4 mV, and the model's block run at tt gave 27.1 mV on the nominal netlist. A DC
+scratch deck of bias_gen, trim_dac and the first OTA's input pair with its bias chain held the
+pair's drains at VRN, as the boost loops do, and drove the differential input until the two drain
+currents balanced at codes 0 and 63. On the nominal netlist it read 26.94 mV at tt, 27.51 mV at
+ss_cold, 28.32 mV at ss_hot and 25.29 mV at ff_hot. ITRIM was 2.00 uA at tt and a unit finger
+carried 0.233 uA, 16 % more than the tenth that the W=2 L=4 reference diode and the W=1 L=20 units
+were sized for. A mirror between two lengths takes its ratio from their threshold difference, which
+gave 13 to 20 % over the four corners.
+
+The reference diode is now nine unit fingers (W=9 L=20), so that the ratio is a count of equal
+devices, and the force resistor has 18 units instead of 17, which centres the span between ss_cold
+and ff_hot. The same deck then reads 24.25 mV at tt, 25.18 mV at ss_cold, 24.89 mV at ss_hot and
+22.93 mV at ff_hot. What is left over the corners comes from the input pair's gm times the core's
+resistor, which is 5.5 % under its tt value at ss_cold and 7.2 % over it at ff_hot, because the
+constant-gm core and the low-threshold input pair run at different inversion levels.
+
+Trim span spread between mismatch samples
+-----------------------------------------
+
+Over 400 seeds of the kit's mismatch, the DC scratch deck gave a span spread of 7.1 % (one sigma) at
+tt, against 1.9 % for the full-scale trim current and 6.9 % for the input pair's gm. Each device's
+threshold was then shifted by 1 mV in turn on the nominal netlist, and the change of span was
+weighted by that device's own threshold spread, read from 120 seeds. The kit gives narrow NMOS
+devices more spread than the area law: XMNB1 of the OTA (W=0.5 L=2) draws 5.2 mV against 3.4 mV.
+The shares add up to 7.0 %, as the seeds do. Of the variance, 56 % lies in the first OTA's own bias
+mirrors (XMNT0, XMNB1, XMPB1, XMPB0, XDN0), 36 % in the constant-gm core and its IB1 mirror (XMP1,
+XMN1, XMP2, XMN2, XMPB1) and 8 % in the trim reference (XMREF, XMNF, XMNO, XMPT1, XMPT2). The largest
+one-sigma shares of the span are the OTA's XMNT0 (3.6 %), the core's XMP1 (3.2 %) and the OTA's
+XMNB1 (2.7 %). The trim current follows
+REFP - REFN over the force resistor, while the input pair's gm follows its tail current through
+five mirrors of small devices, whose mismatch the trim current does not share.
+
+Two changes were run through ``signoff sim signoff/dsm.toml trim --corner tt --samples 8 -j 2``, on
+a copy of the working tree after commit ef21a34 with the extracted OTA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Deck at tt: nominal, spread
+     - Span over 8 samples at tt
+     - Row
+   * - 1
+     - reference diode of ten unit fingers (W=10 L=20), 17 force units
+     - 23.02 mV, 7.1 %
+     - 21.07 to 25.76 mV, two samples under 21.6 mV
+     - unmet
+   * - 2
+     - nine fingers and 18 force units, the constant-gm core, IB1, IB2, VCMX and force-tail mirrors
+       at W=8 L=4 units instead of W=4 L=2, and the force pair at W=8 L=2 instead of W=4 L=1
+     - 24.25 mV, 5.9 %
+     - 21.91 to 25.59 mV
+     - met
+
+In the second attempt the offset after trim reads 0.006 to 0.19 mV and before trim 0.06 to 2.03 mV.
+The larger core moves IB1 by -0.6 % at tt, -0.5 % at ss_cold, -1.8 % at ss_hot and -0.6 % at ff_hot,
+and VCMX by under 1 mV (DC deck). The same circuit with two samples (``--corner ss_cold --samples
+2`` and ``--corner ff_hot --samples 2``) reads 22.92 and 24.98 mV at ss_cold, and 21.59 and 22.75 mV
+at ff_hot. The first ff_hot sample is 0.006 mV under the lower limit, which the row holds at tt only.
+``idd`` at tt reads 227.9 uA (230 uA before), and ``density`` at ss_cold and +0.5 of full scale
+reads an error of 0.0039. XMNF and XMNO at W=16 L=8 as well took the full-scale spread from 1.5 to
+0.9 % in the deck, but the fourfold gate load on TGATE made ITRIM undershoot by about 40 % of a 10
+mV step on REFN in a scratch transient at tt, where the present size settles without one, so they
+stay at W=8 L=4.
+
+The deck puts the second attempt's spread at 5.9 % over 200 seeds, 5.4 % of it from the OTA's
+bias mirrors, and 89 % of the seeds fall within 21.6 to 26.4 mV, so a set of eight samples meets the
+row about 40 % of the time. A scratch copy of the OTA with XDN0, XMNB1, XMNB3, XMPB0 to XMPB2, XMNT0
+and XMT at twice their W and L gives 3.8 %, and also lowers the nominal gm by 7 % at tt. That changes
+the drawn OTA and its layout, and is not done.
+
+Bias start-up read late with trapezoidal steps
+----------------------------------------------
+
+With the larger bias core, ``signoff sim signoff/dsm.toml bias_start --corner tt,ss_cold,ss_hot,ff_hot
+-j 2`` read 20.7 us at ss_cold after the 1 us ramp, and IB1 ended at 7.198 uA against 7.106 uA after
+the 1 ms ramp. In a scratch copy that saved the device currents, every device had settled within 3
+us, while the current through the 0 V sense source of the consumer diode crept from 6.25 to 7.2 uA
+over 60 us. This is an error current of the trapezoidal steps, which grow to 3 ns in this bench. The
+same copy read 1.43 us with a 0.3 ns step and 1.44 us with Gear steps. The old core showed the same
+creep, about 0.5 %, and read 2.57 us. The bench now integrates with Gear steps, at the same run time,
+and reads 0.51 to 5.67 us over the four corners and both ramps, against 0.85 to 5.94 us for the old
+bias generator with Gear steps. The bench's stand-in for the trim DAC's reference diode follows the
+new nine-finger diode.
