@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by hunting concrete failing cases through it. Each finding
 below was fixed in the plan or in the design, and the last column names the bench or run that covers
-it. Where that part is not built yet, the row of ``signoff/pending`` that lists it is named instead.
+it.
 The figures in the failing-case column are the review's own, from hand calculation and ideal-loop
 runs of the plan, not from this design's benches.
 
@@ -42,7 +42,7 @@ runs of the plan, not from this design's benches.
      - VCM is an output pin that sets the sensor amplifier's common mode, the datasheet allows VCM
        +-50 mV, and the first OTA must work over VCMX +-60 mV at ss_cold.
      - The crossing groups ``common_mode``, ``int1_gain_cm`` and ``trim_cm`` (``runs/crossings.csv``)
-       and the row ``int1_gain_sensor_low``. The datasheet entry is pending (``datasheet``).
+       and the row ``int1_gain_sensor_low``. The datasheet gives the sensor common mode as VCM +-50 mV.
    * - R4
      - The textbook SQNR treated full scale as twice the DAC level, so the SNDR budget was 5 dB
        optimistic and the 86 dB stretch was out of reach with plain zeros.
@@ -124,7 +124,7 @@ runs of the plan, not from this design's benches.
      - The reference common mode is 0.9 V +-50 mV, independent of VDD (REFP = 1.30 V, REFN =
        0.50 V). Every bench uses it.
      - Every whole-modulator bench, at 1.71 V in ``density`` at ss_cold and ss_hot. The datasheet
-       entry is pending (``datasheet``).
+       gives the reference common mode as 0.9 V +-50 mV.
 
 Review of the first landing
 ---------------------------
