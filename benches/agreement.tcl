@@ -32,7 +32,6 @@ proc density_deck {path xin record} {
 
 # Integrator states late in phase 1 of one clock, when both integrators hold
 proc states {table clock} {
-    global ::env
     set times [dict get $table time]
     set edges [density::rising_edges $times [dict get $table v(clk)] [expr {$::env(SIGNOFF_VDD) / 2.0}]]
     set edge [lindex $edges $clock]
@@ -46,7 +45,7 @@ proc states {table clock} {
 }
 
 if {[catch {
-    blocks::environment agreement
+    blocks::environment
     set directory $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
 
@@ -59,10 +58,8 @@ if {[catch {
     set results [blocks::run $runs]
     set parameters [blocks::model_parameters $results $levels $seed]
 
-    if {[catch {exec iverilog -g2012 -o [file join $directory agreement.vvp] \
-            [file join $root model dsm_model.sv] [file join $root benches agreement_tb.sv] 2>@1} message]} {
-        error "iverilog failed: $message"
-    }
+    blocks::compile [file join $directory agreement.vvp] \
+        [list [file join $root model dsm_model.sv] [file join $root benches agreement_tb.sv]]
 
     # Count both over the same clocks, the model started from the transistors' states
     # The model runs without noise, because ngspice's devices are silent in a transient.
@@ -71,18 +68,9 @@ if {[catch {
         set table [density::read_table [file join $directory $name.txt]]
         set ones [density::count_ones $table v(clk) v(bs) $vdd $skip $count]
         lassign [states $table $skip] v1 v2
-        if {[catch {exec vvp -n [file join $directory agreement.vvp] \
-                +model_params=[file join $directory model.par] +noise_scale=0 \
-                +v1_start_v=$v1 +v2_start_v=$v2 +xin=$xin +clocks=$count \
-                > [file join $directory model_$name.log] 2>@1} message]} {
-            error "vvp failed at xin = $xin: $message"
-        }
-        set log [open [file join $directory model_$name.log] r]
-        set text [read $log]
-        close $log
-        if {[regexp -line {^.*ERROR.*$} $text line]} {
-            error "vvp reported an error at xin = $xin: $line"
-        }
+        set text [blocks::simulate [file join $directory model_$name.log] \
+            [list [file join $directory agreement.vvp] +model_params=[file join $directory model.par] \
+            +noise_scale=0 +v1_start_v=$v1 +v2_start_v=$v2 +xin=$xin +clocks=$count]]
         if {![regexp {ones = (\d+)} $text -> model_ones]} {
             error "the model printed no count at xin = $xin"
         }

@@ -7,7 +7,7 @@ namespace eval blocks {
 }
 
 # Check the settings that signoff gives a command bench
-proc blocks::environment {bench} {
+proc blocks::environment {} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
@@ -447,7 +447,6 @@ proc blocks::figure {results name key} {
 
 # Model parameters from the block runs
 proc blocks::parameters {results levels} {
-    variable period
     set parameters [dict create]
 
     # Gain at each level, from the virtual-ground difference against the output difference
@@ -524,6 +523,28 @@ proc blocks::parameters {results levels} {
     }
     dict set parameters flicker_k_v2 [format %.4e $flicker]
     return $parameters
+}
+
+# Compile the model with its testbench
+proc blocks::compile {image sources} {
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+}
+
+# Run a compiled model into a log, and return the log's text
+# vvp prints a run-time error and carries on to a zero exit, so the log is searched for one.
+proc blocks::simulate {log arguments} {
+    if {[catch {exec vvp -n {*}$arguments > $log 2>@1} message]} {
+        error "vvp failed on [file tail $log]: $message"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*ERROR.*$} $text line]} {
+        error "vvp reported an error in [file tail $log]: $line"
+    }
+    return $text
 }
 
 # Write a parameter file for the model
