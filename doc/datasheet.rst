@@ -154,8 +154,8 @@ Start-up
 
 Bring up VDD, REFP and REFN together, as every bench does, and hold RST_N low until the supply is
 within its range. The bias generator starts within 5.7 us of the supply reaching 95 % at every
-corner (``bias_start``, 1 us and 1 ms ramps; 11.0 us at the crossings, before the bias core was
-resized). The density benches power
+corner (``bias_start``, 1 us and 1 ms ramps, schematic, CI run at 85719b1; 11.0 us at the
+crossings at bd4c22a, before the bias core was resized). The density benches power
 up from a 1 us ramp and count the bits from the 97th clock on, and meet their rows. The calibration
 waits 256 clocks after RST_N rises, so you may release RST_N as soon as the supply and references
 are up.
@@ -266,7 +266,7 @@ fast timing depends on the corner. The stretch rows are printed and gate nothing
 is out of reach with the plain (1 - z^-1)^2 loop, whose quantization noise alone sets the SNDR near
 84.5 dB, and ``thd_stretch`` too: with ideal integrators and no noise the model reads -85.5 dB at
 -3 dBFS, a third harmonic that the single-bit loop makes itself. The supply current is that of the
-core alone, 228 uA at 1.80 V (0.41 mW) at tt. The calibration logic's current is not included.
+core alone, 228 uA at 1.80 V (0.41 mW) at tt, extracted first OTA, CI run at 85719b1. The calibration logic's current is not included.
 
 The plots below are drawn by ``doc/plots.tcl`` (``make datasheet``) from the records in ``runs/``,
 and each names the command and commit that made its record.

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while designing the modulator, with its cause and its fix. Every figure here is
-from the schematic. Each entry names the run that gave it. Scratch decks were copies of a bench
+Each failure met while designing the modulator, with its cause and its fix. Each entry names the
+run that gave its figures and says what that run simulated where it was not the schematic. Scratch decks were copies of a bench
 with more nodes saved or other simulator options, and are not committed.
 
 Whole-modulator transient too slow
@@ -240,18 +240,19 @@ Nothing in the circuit was wrong; the crossing configuration now doubles signoff
 Model parameters silently left at their defaults
 ------------------------------------------------
 
-The first model record at tt (``signoff sim signoff/dsm.toml model --corner tt``) read an SNDR of
--11 dB. Icarus compares a string against string literals in a ``case`` statement as bit vectors of
+The first model record at tt (``signoff sim signoff/dsm.toml model --corner tt`` on the working
+tree before commit 5f48a5a, block runs on the extracted first OTA) read an SNDR of -11 dB. Icarus compares a string against string literals in a ``case`` statement as bit vectors of
 different widths, so every line of the parameter file went to no branch, vvp printed a run-time
 error for each line and carried on, and exited with 0. The model then ran on its defaults and the
 calibration ended at code 0. The parameters are now set through an ``if`` chain, and the model
 bench and the agreement bench fail on any line of a vvp log that holds ``ERROR``. The same record
-then read 82.9 dB.
+then read 82.9 dB (model, noise estimated).
 
 Noise totals read as powers
 ---------------------------
 
-The first noise block run put 6.1e-5 V2 across both sampling capacitors in phase 1, about 15,000
+The first noise block run (the same model bench at tt, extracted first OTA) put 6.1e-5 V2 across
+both sampling capacitors in phase 1, about 15,000
 times their kT/C. ngspice gives the integrated noise of ``.noise`` (``onoise_total``) as an rms
 voltage, not a power. Squared, it reads 3.77e-9 V2 at tt against 2kT/C = 4.1e-9 V2 for 2 pF, and
 the block run now squares it. ``meas`` does not take a noise analysis either, so the spectrum's
@@ -265,8 +266,10 @@ The noise block run holds the phases static and sets the floating nodes' operati
 1 GH paths, as the OTA's stability bench does. The first version named the boost integrators'
 summing nodes as the schematic does (``xota.xbna.sum``). In Magic's extraction the OTA is flat and
 the node is ``xbna_sum``, so ngspice made new, unconnected nodes and the boost integrators had no DC
-path. At ss_cold the operating point then left the flicker spectrum four decades low (6.6e-17
-V2/Hz at 10 Hz against 2.7e-13 once mended), and the model's SNDR there was optimistic. signoff
+path. In ``signoff sim signoff/dsm.toml model --corner ss_cold,ss_hot,ff_hot`` on the working
+tree before commit 5f48a5a, the operating point at ss_cold left the flicker spectrum four decades
+low (6.6e-17 V2/Hz at 10 Hz, against 2.7e-13 from the same noise deck rerun once mended on that
+run's header and extracted netlist), and the model's SNDR there was optimistic. signoff
 renames such nodes in the decks that it runs, but not in a command bench's own decks. The block run
 now takes the separator from the netlist, prints both boost gates' operating points and fails when
 either sits at a rail. The model bench's runs also fail on any ngspice line that reports an error
