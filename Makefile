@@ -36,11 +36,14 @@ test: meas-test signoff
 meas-test:
 	tclsh tests/meas_tests.tcl
 
+# Every configuration runs, so that one failure does not hide another; the target fails after them
 signoff:
-	@for config in $(CONFIGS); do \
+	@failed=""; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 # One bench at one corner while designing
 bench:

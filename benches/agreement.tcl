@@ -6,8 +6,17 @@ source [file join $root meas density.tcl]
 
 set skip 96
 set count 256
-set inputs {0.5 -0.5}
 set seed 7
+
+# Take one record a corner, +0.5 FS at the typical and fast corners and -0.5 FS at the slow ones
+# The density bench already holds both signs at every corner on transistors, so one record of the
+# same stimulus a corner compares the model with them, and both signs are compared over the corners.
+proc record_input {} {
+    if {![info exists ::env(SIGNOFF_PROCESS)]} {
+        error "SIGNOFF_PROCESS is not set"
+    }
+    return [expr {$::env(SIGNOFF_PROCESS) eq "ss" ? -0.5 : 0.5}]
+}
 set columns {v(clk) v(bs) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)}
 
 # Write the density bench's deck at one input, keeping both integrators' states in the record
@@ -48,10 +57,12 @@ if {[catch {
     blocks::environment
     set directory $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
+    set inputs [record_input]
 
-    # Transistor runs and block runs together, in parallel
+    # Block runs, then the transistor record
     lassign [blocks::decks 0] runs levels
-    foreach xin $inputs name {upper lower} {
+    foreach xin $inputs {
+        set name [expr {$xin > 0 ? "upper" : "lower"}]
         density_deck [file join $directory $name.sp] $xin [file join $directory $name.txt]
         lappend runs $name
     }
@@ -64,7 +75,8 @@ if {[catch {
     # Count both over the same clocks, the model started from the transistors' states
     # The model runs without noise, because ngspice's devices are silent in a transient.
     set differences {}
-    foreach xin $inputs name {upper lower} {
+    foreach xin $inputs {
+        set name [expr {$xin > 0 ? "upper" : "lower"}]
         set table [density::read_table [file join $directory $name.txt]]
         set ones [density::count_ones $table v(clk) v(bs) $vdd $skip $count]
         lassign [states $table $skip] v1 v2

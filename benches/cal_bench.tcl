@@ -18,30 +18,56 @@ set lsb 0.381e-3
 # it is further than this from the end of the search's reach.
 set estimate_error 0.25e-3
 
-# Offset in mV, trim step in mV, dead clocks
+# Offset in mV, trim step in mV, dead clocks, MSB-step DNL in LSB
 set cases {
-    zero            0.0     0.381  0
-    plus_0p1        0.1     0.381  0
-    minus_0p1      -0.1     0.381  0
-    plus_0p19       0.19    0.381  0
-    minus_0p19     -0.19    0.381  0
-    plus_0p38       0.38    0.381  0
-    minus_0p38     -0.38    0.381  0
-    plus_2          2.0     0.381  0
-    minus_2        -2.0     0.381  0
-    plus_6          6.0     0.381  0
-    minus_6        -6.0     0.381  0
-    plus_11p3      11.3     0.381  0
-    minus_11p3    -11.3     0.381  0
-    plus_11p8      11.8     0.381  0
-    minus_11p8    -11.8     0.381  0
-    minus_11p48   -11.48    0.381  0
-    plus_13        13.0     0.381  0
-    minus_13      -13.0     0.381  0
-    lsb_low         4.1     0.343  0
-    lsb_high       -9.05    0.419  0
-    lsb_high_end  -12.7     0.419  0
-    dead_60        -0.4     0.381  60
+    zero                   0.0   0.381   0   0.0
+    plus_0p1               0.1   0.381   0   0.0
+    minus_0p1             -0.1   0.381   0   0.0
+    plus_0p19              0.19  0.381   0   0.0
+    minus_0p19            -0.19  0.381   0   0.0
+    plus_0p38              0.38  0.381   0   0.0
+    minus_0p38            -0.38  0.381   0   0.0
+    plus_2                 2.0   0.381   0   0.0
+    minus_2               -2.0   0.381   0   0.0
+    plus_6                 6.0   0.381   0   0.0
+    minus_6               -6.0   0.381   0   0.0
+    plus_11p3             11.3   0.381   0   0.0
+    minus_11p3           -11.3   0.381   0   0.0
+    plus_11p8             11.8   0.381   0   0.0
+    minus_11p8           -11.8   0.381   0   0.0
+    minus_11p48          -11.48  0.381   0   0.0
+    plus_13               13.0   0.381   0   0.0
+    minus_13             -13.0   0.381   0   0.0
+    lsb_low                4.1   0.343   0   0.0
+    lsb_high              -9.05  0.419   0   0.0
+    lsb_high_end         -12.7   0.419   0   0.0
+    dead_60               -0.4   0.381  60   0.0
+}
+
+# Give the MSB step half an LSB of DNL either way, beyond the -0.43 to +0.46 LSB that the trim
+# bench has read on transistors. Most cases sit within an LSB of the mid-code offset, where the step
+# decides the code.
+lappend cases {*}{
+    dnl_up_zero            0.0   0.381   0   0.5
+    dnl_up_plus_0p1        0.1   0.381   0   0.5
+    dnl_up_minus_0p1      -0.1   0.381   0   0.5
+    dnl_up_plus_0p29       0.29  0.381   0   0.5
+    dnl_up_minus_0p29     -0.29  0.381   0   0.5
+    dnl_up_plus_0p48       0.48  0.381   0   0.5
+    dnl_up_minus_0p48     -0.48  0.381   0   0.5
+    dnl_up_plus_6          6.0   0.381   0   0.5
+    dnl_up_minus_11p3    -11.3   0.381   0   0.5
+    dnl_up_minus_11p8    -11.8   0.381   0   0.5
+    dnl_down_zero          0.0   0.381   0  -0.5
+    dnl_down_plus_0p1      0.1   0.381   0  -0.5
+    dnl_down_minus_0p1    -0.1   0.381   0  -0.5
+    dnl_down_plus_0p29     0.29  0.381   0  -0.5
+    dnl_down_minus_0p29   -0.29  0.381   0  -0.5
+    dnl_down_plus_0p38     0.38  0.381   0  -0.5
+    dnl_down_minus_0p38   -0.38  0.381   0  -0.5
+    dnl_down_minus_6      -6.0   0.381   0  -0.5
+    dnl_down_plus_11p3    11.3   0.381   0  -0.5
+    dnl_down_minus_11p8  -11.8   0.381   0  -0.5
 }
 
 # Compile the logic, the model and the testbench
@@ -69,6 +95,9 @@ puts $channel "trim_lsb_v $lsb"
 puts $channel "noise_white_v 147e-6"
 puts $channel "flicker_k_v2 4.3e-12"
 puts $channel "noise_scale 1"
+
+# Run with the resonator branch at its nominal gain, as the loop is built
+puts $channel "resonator_g 4.0e-4"
 close $channel
 
 # Run one simulation and return its result line as a dictionary
@@ -115,11 +144,11 @@ proc simulate {name arguments} {
 }
 
 # Sort an offset by where the search can end
-proc region {offset step} {
+proc region {offset step dnl} {
     global estimate_error
-    set at0 [expr {$offset + 31.5 * $step}]
-    set at1 [expr {$offset + 30.5 * $step}]
-    set at63 [expr {$offset - 31.5 * $step}]
+    set at0 [expr {$offset + (31.5 + $dnl / 2.0) * $step}]
+    set at1 [expr {$offset + (30.5 + $dnl / 2.0) * $step}]
+    set at63 [expr {$offset - (31.5 + $dnl / 2.0) * $step}]
     if {$at0 < -$estimate_error || $at63 > $estimate_error} {
         return beyond
     }
@@ -135,14 +164,15 @@ set seed 100
 
 if {[catch {
     # Calibrate each case with the model's noise at its own fixed seed
-    puts "cal_bench: [expr {[llength $cases] / 4}] calibration cases, then the reset test"
-    foreach {name offset_mv step_mv dead} $cases {
+    puts "cal_bench: [expr {[llength $cases] / 5}] calibration cases, then the reset test"
+    foreach {name offset_mv step_mv dead dnl} $cases {
         incr seed
         set offset [expr {$offset_mv * 1e-3}]
         set step [expr {$step_mv * 1e-3}]
-        set where [region $offset $step]
+        set where [region $offset $step $dnl]
         set result [simulate $name [list +model_params=$parameters +offset_v=$offset \
-            +trim_lsb_v=$step +seed=$seed +dead_clocks=$dead +offset_max_v=$offset_max +region=$where]]
+            +trim_lsb_v=$step +trim_msb_dnl_lsb=$dnl +seed=$seed +dead_clocks=$dead \
+            +offset_max_v=$offset_max +region=$where]]
         foreach key {code residual_mv range clocks failures} {
             if {![dict exists $result $key]} {
                 error "$name printed no $key"
@@ -152,8 +182,8 @@ if {[catch {
         incr failures $count
         set worst_clocks [expr {max($worst_clocks, [dict get $result clocks])}]
         set verdict [expr {$count == 0 ? "pass" : "FAIL ($count)"}]
-        set head [format "cal_bench: %-12s offset %+7.3f mV  LSB %.3f mV  dead %2d  %-6s" \
-            $name $offset_mv $step_mv $dead $where]
+        set head [format "cal_bench: %-19s offset %+7.3f mV  LSB %.3f mV  DNL %+.2f  dead %2d  %-6s" \
+            $name $offset_mv $step_mv $dnl $dead $where]
         if {[dict get $result code] eq "none"} {
             puts "$head  not done within [dict get $result clocks] clocks  $verdict"
         } else {

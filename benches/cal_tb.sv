@@ -115,11 +115,14 @@ module cal_tb;
         real lsb;
         real limit;
         real residual;
+        real dnl;
+        real steps;
         string region;
 
         if (!$value$plusargs("offset_v=%f", offset)) $fatal(1, "cal_tb: +offset_v is not given");
         if (!$value$plusargs("trim_lsb_v=%f", lsb)) $fatal(1, "cal_tb: +trim_lsb_v is not given");
         if (!$value$plusargs("offset_max_v=%f", limit)) $fatal(1, "cal_tb: +offset_max_v is not given");
+        if (!$value$plusargs("trim_msb_dnl_lsb=%f", dnl)) $fatal(1, "cal_tb: +trim_msb_dnl_lsb is not given");
         if (!$value$plusargs("region=%s", region)) $fatal(1, "cal_tb: +region is not given");
         if (region != "inside" && region != "end" && region != "beyond")
             $fatal(1, "cal_tb: +region=%0s is not inside, end or beyond", region);
@@ -134,8 +137,10 @@ module cal_tb;
             $finish;
         end
 
-        // Judge the chosen code at the model's own offset against code
-        residual = offset - lsb * (final_trim - 31.5);
+        // Judge the chosen code at the model's own offset against code, with the MSB step's DNL
+        steps = final_trim - 31.5;
+        steps = final_trim[5] ? steps + dnl / 2.0 : steps - dnl / 2.0;
+        residual = offset - lsb * steps;
         if (region != "beyond" && (residual > limit || residual < -limit))
             fail($sformatf("residual %+.4f mV at code %0d, over %.3f mV", residual * 1e3, final_trim, limit * 1e3));
         if (region == "inside" && final_range)

@@ -46,8 +46,10 @@ XSEL2P vdd 0 bit p2d sel2p sel2pb sc_int2_and2
 XSEL2N vdd 0 bitb p2d sel2n sel2nb sc_int2_and2
 
 .save v(clk) v(clkc) v(bit) v(bs)
-* Steps of at most 100 ps resolve the latch. At 5 ps the figure moved by under 0.01 ns at ss_cold.
-.tran 1n {tstop} 0 100p
+* Let the truncation error set the step through the edges and the latch, rather than a fixed
+* small maximum step. This reads within 0.005 ns of a 20 ps step in a seventh of its time.
+.option reltol=1e-6 trtol=1
+.tran 1n {tstop} 0 2n
 
 .control
 set num_threads=1

@@ -57,20 +57,21 @@ RIDP vidp inp_d 1k
 RIDN vidn inn_d 1k
 
 * Upper level integrator
-XINU vdd 0 inp_u inn_u refp refn vcmx_u bit_u bitb_u p1 p1b p1d p1db p2 p2b p2d p2db sump_u sumn_u outp_u outn_u sc_int1
+XINU vdd 0 inp_u inn_u refp refn vcmx_u vcm_u bit_u bitb_u p1 p1b p1d p1db p2 p2b p2d p2db vcm_u vcm_u sump_u sumn_u outp_u outn_u sc_int1
 XOTU vdd 0 sumn_u sump_u outp_u outn_u vcm_u ibias_u dinp_u dinn_u p1 p1b p2 p2b cm_u cm_u ota1
 XLPU outp_u vcm_u sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XLNU outn_u vcm_u sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 
 * Lower level integrator
-XIND vdd 0 inp_d inn_d refp refn vcmx_d bit_d bitb_d p1 p1b p1d p1db p2 p2b p2d p2db sump_d sumn_d outp_d outn_d sc_int1
+XIND vdd 0 inp_d inn_d refp refn vcmx_d vcm_d bit_d bitb_d p1 p1b p1d p1db p2 p2b p2d p2db vcm_d vcm_d sump_d sumn_d outp_d outn_d sc_int1
 XOTD vdd 0 sumn_d sump_d outp_d outn_d vcm_d ibias_d dinp_d dinn_d p1 p1b p2 p2b cm_d cm_d ota1
 XLPD outp_d vcm_d sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XLND outn_d vcm_d sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 
-* Trapezoidal integration with xmu=0.4 at reltol=1e-5 lands within 0.1 dB of gear at
-* reltol=1e-6 in a third of the time.
-.options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu
+* Damped trapezoidal steps at reltol=1e-5. The settled error depends on the Newton tolerance, while
+* the truncation tolerance mostly sets the step at the clock edges, so chgtol and trtol are loosened:
+* at tt and ff_hot the figure moves by under 0.05 dB in half the time (runs/timestep_gain.csv).
+.options reltol=1e-5 chgtol=1e-13 trtol=20 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu
 .save v(sump_u) v(sumn_u) v(outp_u) v(outn_u) v(sump_d) v(sumn_d) v(outp_d) v(outn_d)
 
 .control

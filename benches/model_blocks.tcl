@@ -4,6 +4,15 @@ namespace eval blocks {
     variable root [pwd]
     variable period 976.5625e-9
     variable start 4e-6
+    variable resonator_first 8
+    variable resonator_window 8
+
+    # Set the transient block runs' tolerances
+    # The gain and step runs read microvolts at the summing nodes, so they keep the Newton
+    # tolerance tight; the resonator run reads millivolts of drift at the default reltol, within
+    # 1 % of reltol=1e-5 (runs/timestep_gain.csv).
+    variable options "reltol=1e-4 trtol=15 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu"
+    variable resonator_options "abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu"
 }
 
 # Check the settings that signoff gives a command bench
@@ -35,9 +44,14 @@ XIB2$suffix ib2$suffix ib2$suffix 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.
 }
 
 # First integrator with its second-integrator sampling load, suffix names its nodes
-proc blocks::integrator {suffix} {
+# The resonator branch samples the second integrator's outputs, which sit at VCM unless a deck
+# names nodes that drive them.
+proc blocks::integrator {suffix {second ""}} {
+    if {$second eq ""} {
+        set second "vcm$suffix vcm$suffix"
+    }
     return "
-XIN$suffix vdd 0 inp$suffix inn$suffix refp refn vcmx$suffix bit$suffix bitb$suffix p1 p1b p1d p1db p2 p2b p2d p2db sump$suffix sumn$suffix outp$suffix outn$suffix sc_int1
+XIN$suffix vdd 0 inp$suffix inn$suffix refp refn vcmx$suffix vcm$suffix bit$suffix bitb$suffix p1 p1b p1d p1db p2 p2b p2d p2db $second sump$suffix sumn$suffix outp$suffix outn$suffix sc_int1
 XOT$suffix vdd 0 sumn$suffix sump$suffix outp$suffix outn$suffix vcm$suffix ibias$suffix dinp$suffix dinn$suffix p1 p1b p2 p2b cm$suffix cm$suffix ota1
 XLP$suffix outp$suffix vcm$suffix sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XLN$suffix outn$suffix vcm$suffix sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66"
@@ -74,22 +88,58 @@ proc blocks::trim_pins {schedule} {
     return $text
 }
 
-# Effective gain at one level: two integrators held at +-level per side
+# Transient to the end time, one thread, saving only the nodes named
+proc blocks::transient {options saved end} {
+    return "
+.options $options
+.save $saved
+.tran 1n $end 0 50n
+
+.control
+set num_threads=1
+run"
+}
+
+# Control lines that read one vector at one time and print it, ending the run when the measure fails
+# A failed measure keeps the value of an earlier one, so each starts from a sentinel.
+proc blocks::find {variable vector time printed label} {
+    return "let $variable = -1e9
+meas tran $variable find $vector at=$time
+if $variable eq -1e9
+  echo \"$label: $vector measure failed at [format %.4g $time] s\"
+  quit 1
+end
+echo \"$printed = \$&$variable\""
+}
+
+# Effective gain at each level: two integrators held at +-level per side, one level after another
 #
 # Inputs equal the references, so no charge moves except over the ramp clocks, each of which
-# moves every output 40 mV. The hold is 16 clocks, against 64 for the int1_gain row: the
-# virtual-ground error is then still within 1.5 dB of its settled value, on the low side.
-proc blocks::gain_deck {path level} {
+# moves every output 40 mV. Each hold is 16 clocks, against 64 for the int1_gain row, so the first
+# level reads up to 1.5 dB low. The second follows both holds and read within 0.05 dB of the
+# int1_gain row at tt.
+proc blocks::gain_deck {path levels} {
     variable period
     variable start
-    set ramp [expr {round($level / 0.04)}]
-    set first 8
+    variable options
     set hold 16
-    set ramp_time [expr {$start + ($first + 0.5) * $period + 100e-9}]
-    set hold_time [expr {$start + ($first + $ramp + 0.5) * $period + 100e-9}]
-    set last [expr {$first + $ramp + $hold}]
+    set clock 8
+    set reached 0
+    set upper "0 0 1u 1.3"
+    set lower "0 0 1u 0.5"
+    set ends {}
+    foreach level $levels {
+        set ramp [expr {round(($level - $reached) / 0.04)}]
+        set ramp_time [expr {$start + ($clock + 0.5) * $period + 100e-9}]
+        set hold_time [expr {$start + ($clock + $ramp + 0.5) * $period + 100e-9}]
+        append upper " $ramp_time 1.3 [expr {$ramp_time + 2e-9}] 1.46 $hold_time 1.46 [expr {$hold_time + 2e-9}] 1.3"
+        append lower " $ramp_time 0.5 [expr {$ramp_time + 2e-9}] 0.34 $hold_time 0.34 [expr {$hold_time + 2e-9}] 0.5"
+        incr clock [expr {$ramp + $hold}]
+        lappend ends $clock
+        set reached [expr {$reached + $ramp * 0.04}]
+    }
     set channel [open $path w]
-    puts $channel [blocks::head "Model block run: first-integrator gain at $level V per side"]
+    puts $channel [blocks::head "Model block run: first-integrator gain at [join $levels { and }] V per side"]
     puts $channel [blocks::supply]
     puts $channel [blocks::bias _u]
     puts $channel [blocks::bias _d]
@@ -102,49 +152,34 @@ VBD bit_d 0 0
 VBDB bitb_d 0 PWL(0 0 [expr {$start + 30e-9}] 0 [expr {$start + 32e-9}] {vdd})
 
 * Inputs at the references, 0.16 V further out per side over the ramp clocks
-VIUP viup 0 PWL(0 0 1u 1.3 $ramp_time 1.3 [expr {$ramp_time + 2e-9}] 1.46 $hold_time 1.46 [expr {$hold_time + 2e-9}] 1.3)
-VIUN viun 0 PWL(0 0 1u 0.5 $ramp_time 0.5 [expr {$ramp_time + 2e-9}] 0.34 $hold_time 0.34 [expr {$hold_time + 2e-9}] 0.5)
-VIDP vidp 0 PWL(0 0 1u 0.5 $ramp_time 0.5 [expr {$ramp_time + 2e-9}] 0.34 $hold_time 0.34 [expr {$hold_time + 2e-9}] 0.5)
-VIDN vidn 0 PWL(0 0 1u 1.3 $ramp_time 1.3 [expr {$ramp_time + 2e-9}] 1.46 $hold_time 1.46 [expr {$hold_time + 2e-9}] 1.3)
+VIUP viup 0 PWL($upper)
+VIUN viun 0 PWL($lower)
+VIDP vidp 0 PWL($lower)
+VIDN vidn 0 PWL($upper)
 RIUP viup inp_u 1k
 RIUN viun inn_u 1k
 RIDP vidp inp_d 1k
 RIDN vidn inn_d 1k"
     puts $channel [blocks::integrator _u]
     puts $channel [blocks::integrator _d]
-    set end [expr {$start + $last * $period + 20e-9}]
-    puts $channel "
-.options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu
-.save v(sump_u) v(sumn_u) v(outp_u) v(outn_u) v(sump_d) v(sumn_d) v(outp_d) v(outn_d)
-.tran 1n $end 0 50n
-
-.control
-set num_threads=1
-run
-let dvg = ((v(sump_u) - v(sumn_u)) - (v(sump_d) - v(sumn_d))) * 1e6
+    set end [expr {$start + [lindex $ends end] * $period + 20e-9}]
+    puts $channel [blocks::transient $options \
+        "v(sump_u) v(sumn_u) v(outp_u) v(outn_u) v(sump_d) v(sumn_d) v(outp_d) v(outn_d)" $end]
+    puts $channel "let dvg = ((v(sump_u) - v(sumn_u)) - (v(sump_d) - v(sumn_d))) * 1e6
 let ou = v(outp_u) - v(outn_u)
-let od = v(outp_d) - v(outn_d)
-let vg_a = -1e9
-let vg_b = -1e9
-let vu = -1e9
-let vd = -1e9
-meas tran vg_a find dvg at=[expr {$start + ($last - 1) * $period - 5e-9}]
-meas tran vg_b find dvg at=[expr {$start + $last * $period - 5e-9}]
-meas tran vu find ou at=[expr {$start + $last * $period - 5e-9}]
-meas tran vd find od at=[expr {$start + $last * $period - 5e-9}]
-if (vg_a eq -1e9) or (vg_b eq -1e9) or (vu eq -1e9) or (vd eq -1e9)
-  echo \"gain: measure failed\"
-  quit 1
-end
-echo \"vg_uv = \$&vg_b\"
-echo \"previous_uv = \$&vg_a\"
-echo \"upper_v = \$&vu\"
-echo \"lower_v = \$&vd\"
-quit 0
+let od = v(outp_d) - v(outn_d)"
+    set index 0
+    foreach last $ends {
+        set time [expr {$start + $last * $period - 5e-9}]
+        puts $channel [blocks::find vg_$index dvg $time vg_uv_$index gain]
+        puts $channel [blocks::find vu_$index ou $time upper_v_$index gain]
+        puts $channel [blocks::find vd_$index od $time lower_v_$index gain]
+        incr index
+    }
+    puts $channel "quit 0
 .endc
 .end"
     close $channel
-    return [expr {$ramp / 4.0 * 0.16}]
 }
 
 # Trim slope, offset, charge ratio and settling: one integrator, bit held high
@@ -156,6 +191,7 @@ quit 0
 proc blocks::step_deck {path} {
     variable period
     variable start
+    variable options
     set swap [expr {$start + 16.75 * $period}]
     set step_on [expr {$start + 32.5 * $period + 100e-9}]
     set step_off [expr {$start + 33.5 * $period + 100e-9}]
@@ -173,33 +209,91 @@ RISP visp inp_s 1k
 RISN visn inn_s 1k"
     puts $channel [blocks::integrator _s]
     set end [expr {$start + 36 * $period + 20e-9}]
-    puts $channel "
-.options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu
-.save v(sump_s) v(sumn_s) v(outp_s) v(outn_s)
-.tran 1n $end 0 50n
-
-.control
-set num_threads=1
-run
-let vo = v(outp_s) - v(outn_s)
+    puts $channel [blocks::transient $options "v(sump_s) v(sumn_s) v(outp_s) v(outn_s)" $end]
+    puts $channel "let vo = v(outp_s) - v(outn_s)
 let vg = (v(sump_s) - v(sumn_s)) * 1e6"
     foreach clock {8 16 24 32 33 34 35} {
         set time [expr {$start + $clock * $period - 5e-9}]
-        puts $channel "let out_$clock = -1e9
-let vg_$clock = -1e9
-meas tran out_$clock find vo at=$time
-meas tran vg_$clock find vg at=$time
-if (out_$clock eq -1e9) or (vg_$clock eq -1e9)
-  echo \"step: measure failed at clock $clock\"
-  quit 1
-end
-echo \"out_$clock = \$&out_$clock\"
-echo \"vg_uv_$clock = \$&vg_$clock\""
+        puts $channel [blocks::find out_$clock vo $time out_$clock step]
+        puts $channel [blocks::find vg_$clock vg $time vg_uv_$clock step]
     }
     puts $channel "quit 0
 .endc
 .end"
     close $channel
+}
+
+# Resonator gain g with its sign: one integrator, bit held high, inputs at the references
+#
+# The second integrator's outputs step from VCM to +0.4 V differential for one window of clocks,
+# then to -0.4 V for the next, through 5 kOhm and 0.3 pF, its held output as the comparator bench
+# drives it. The branch subtracts g * V2 each clock, so the drift per clock moves by
+# -g * 0.8 V between the windows while the offset's drift cancels. Each step falls a quarter
+# clock before a window, in the phase 2 in which the branch's left plates sit at VCM.
+proc blocks::resonator_deck {path} {
+    variable period
+    variable start
+    variable resonator_first
+    variable resonator_window
+    variable resonator_options
+    set first $resonator_first
+    set window $resonator_window
+    set plus [expr {$start + ($first - 0.25) * $period}]
+    set minus [expr {$start + ($first + $window - 0.25) * $period}]
+    set channel [open $path w]
+    puts $channel [blocks::head "Model block run: resonator gain"]
+    puts $channel [blocks::supply]
+    puts $channel [blocks::bias _g]
+    puts $channel [blocks::trim_pins {1e-6 32}]
+    puts $channel "
+VBG bit_g 0 PWL(0 0 [expr {$start + 30e-9}] 0 [expr {$start + 32e-9}] {vdd})
+VBGB bitb_g 0 0
+VIGP vigp 0 PWL(0 0 1u 1.3)
+VIGN vign 0 PWL(0 0 1u 0.5)
+RIGP vigp inp_g 1k
+RIGN vign inn_g 1k
+
+* Held second-integrator outputs
+VV2P v2ps 0 PWL(0 0 1u 0.9 $plus 0.9 [expr {$plus + 2e-9}] 1.1 $minus 1.1 [expr {$minus + 2e-9}] 0.7)
+VV2N v2ns 0 PWL(0 0 1u 0.9 $plus 0.9 [expr {$plus + 2e-9}] 0.7 $minus 0.7 [expr {$minus + 2e-9}] 1.1)
+RV2P v2ps v2p_g 5k
+RV2N v2ns v2n_g 5k
+XCV2P v2p_g 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 $ 0.3 pF
+XCV2N v2n_g 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2"
+    puts $channel [blocks::integrator _g "v2p_g v2n_g"]
+    set last [expr {$first + 2 * $window}]
+    set end [expr {$start + $last * $period + 20e-9}]
+    puts $channel [blocks::transient $resonator_options "v(outp_g) v(outn_g) v(v2p_g) v(v2n_g)" $end]
+    puts $channel "let vo = v(outp_g) - v(outn_g)
+let v2 = v(v2p_g) - v(v2n_g)"
+    foreach clock [list $first [expr {$first + $window}] $last] name {begin middle end} {
+        set time [expr {$start + $clock * $period - 5e-9}]
+        puts $channel [blocks::find out_$name vo $time resonator_out_${name}_v resonator]
+    }
+    foreach name {plus minus} clock [list [expr {$first + $window / 2}] [expr {$first + $window + $window / 2}]] {
+        set time [expr {$start + ($clock + 0.25) * $period}]
+        puts $channel [blocks::find v2_$name v2 $time resonator_v2_${name}_v resonator]
+    }
+    puts $channel "quit 0
+.endc
+.end"
+    close $channel
+}
+
+# Resonator gain from its block run, with its sign
+proc blocks::resonator_gain {results {run resonator}} {
+    variable resonator_window
+    set begin [blocks::figure $results $run resonator_out_begin_v]
+    set middle [blocks::figure $results $run resonator_out_middle_v]
+    set end [blocks::figure $results $run resonator_out_end_v]
+    set plus [blocks::figure $results $run resonator_v2_plus_v]
+    set minus [blocks::figure $results $run resonator_v2_minus_v]
+    if {abs($plus - $minus) < 0.1} {
+        error [format "the resonator run's V2 moved %.4f V, not 0.8 V" [expr {$plus - $minus}]]
+    }
+    set drift_plus [expr {($middle - $begin) / double($resonator_window)}]
+    set drift_minus [expr {($end - $middle) / double($resonator_window)}]
+    return [expr {-($drift_plus - $drift_minus) / ($plus - $minus)}]
 }
 
 # Noise across both sampling capacitors, phase 1 and phase 2 held
@@ -251,7 +345,7 @@ EIP vinp vcm vins 0 0.5
 EIN vinn vcm vins 0 -0.5
 RIP vinp inp 1k
 RIN vinn inn 1k
-XINT vdd 0 inp inn refp refn vcmx bit bitb p1 p1b p1 p1b p2 p2b p2 p2b sump sumn outp outn sc_int1
+XINT vdd 0 inp inn refp refn vcmx vcm bit bitb p1 p1b p1 p1b p2 p2b p2 p2b vcm vcm sump sumn outp outn sc_int1
 XOTA vdd 0 sumn sump outp outn vcm ibias dinp dinn p1 p1b p2 p2b cmo cmc ota1
 VCI cmc cmo 0
 XLP outp vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
@@ -279,8 +373,8 @@ BCS across 0 V={v(xint.lp) - v(xint.rp) - v(xint.ln) + v(xint.rn)}
 .control
 set num_threads=1
 op
-print v(outp) v(outn) v(xota.gna) v(xota.gpa)
-if (v(xota.gna) > vdd - 0.1) or (v(xota.gpa) < 0.1)
+print v(outp) v(outn) v(xota.gna) v(xota.gnb) v(xota.gpa) v(xota.gpb)
+if (v(xota.gna) > vdd - 0.1) or (v(xota.gnb) > vdd - 0.1) or (v(xota.gpa) < 0.1) or (v(xota.gpb) < 0.1)
   echo \"noise: a boost gate sits at a rail in phase 1\"
   quit 1
 end
@@ -292,8 +386,8 @@ echo \"noise_p1_v2 = \$&total_p1\"
 alterparam phase=2
 reset
 op
-print v(outp) v(outn) v(xota.gna) v(xota.gpa)
-if (v(xota.gna) > vdd - 0.1) or (v(xota.gpa) < 0.1)
+print v(outp) v(outn) v(xota.gna) v(xota.gnb) v(xota.gpa) v(xota.gpb)
+if (v(xota.gna) > vdd - 0.1) or (v(xota.gnb) > vdd - 0.1) or (v(xota.gpa) < 0.1) or (v(xota.gpb) < 0.1)
   echo \"noise: a boost gate sits at a rail in phase 2\"
   quit 1
 end
@@ -372,44 +466,30 @@ quit 0
     close $channel
 }
 
-# Run decks in parallel, one ngspice thread each, and collect their 'name = value' lines
+# Run decks one after another, one ngspice thread each, and collect their 'name = value' lines
+# Runs in sequence keep the bench to one core, so that signoff's job count bounds the machine's load.
 proc blocks::run {decks} {
-    variable pending
-    variable output
     set directory $::env(SIGNOFF_DIR)
-    set pending 0
-    array unset output
-    foreach name $decks {
-        set channel [open "|ngspice -b [file join $directory $name.sp] 2>@1" r]
-        fconfigure $channel -blocking 0
-        set output($name) ""
-        fileevent $channel readable [list blocks::collect $name $channel]
-        incr pending
-        puts "blocks: started $name"
-        flush stdout
-    }
-    while {$pending > 0} {
-        vwait [namespace current]::pending
-    }
-
-    # Write each log, and fail on a run that failed
     set results [dict create]
     foreach name $decks {
+        puts "blocks: running $name"
+        flush stdout
+        set failed [catch {exec ngspice -b [file join $directory $name.sp] 2>@1} output]
         set log [open [file join $directory $name.log] w]
-        puts -nonewline $log $output($name)
+        puts $log $output
         close $log
-        if {[info exists output($name,error)]} {
-            error "ngspice failed on $name ($output($name,error)); see $name.log"
+        if {$failed} {
+            error "ngspice failed on $name ($::errorCode); see $name.log"
         }
 
         # Fail on a line that makes the run's figures worthless, even where ngspice carried on
-        foreach line [split $output($name) "\n"] {
+        foreach line [split $output "\n"] {
             if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|simulation\(s\) aborted|Timestep too small|no such command} $line]} {
                 error "ngspice reported '[string trim $line]' on $name; see $name.log"
             }
         }
         set values [dict create]
-        foreach line [split $output($name) "\n"] {
+        foreach line [split $output "\n"] {
             if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> key value]} {
                 if {![string is double -strict $value]} {
                     error "$name printed $key = $value, not a number"
@@ -418,23 +498,10 @@ proc blocks::run {decks} {
             }
         }
         dict set results $name $values
-    }
-    return $results
-}
-
-proc blocks::collect {name channel} {
-    variable pending
-    variable output
-    append output($name) [read $channel]
-    if {[eof $channel]} {
-        fconfigure $channel -blocking 1
-        if {[catch {close $channel} message]} {
-            set output($name,error) [string range [string trim $message] 0 200]
-        }
         puts "blocks: $name done"
         flush stdout
-        incr pending -1
     }
+    return $results
 }
 
 # Take one figure of a run, failing when it is missing
@@ -453,11 +520,10 @@ proc blocks::parameters {results levels} {
     set index 0
     foreach level $levels {
         set name [lindex {low high} $index]
-        set run gain_$index
-        set vg [expr {abs([blocks::figure $results $run vg_uv]) * 1e-6}]
-        set swing [expr {[blocks::figure $results $run upper_v] - [blocks::figure $results $run lower_v]}]
+        set vg [expr {abs([blocks::figure $results gain vg_uv_$index]) * 1e-6}]
+        set swing [expr {[blocks::figure $results gain upper_v_$index] - [blocks::figure $results gain lower_v_$index]}]
         if {$vg <= 0} {
-            error "$run reads no virtual-ground difference"
+            error "the gain run reads no virtual-ground difference at $level V per side"
         }
         set gain_db [expr {20 * log10($swing / $vg)}]
         dict set parameters int1_gain_${name}_db [format %.2f $gain_db]
@@ -500,8 +566,9 @@ proc blocks::parameters {results levels} {
     set residue [expr {abs([blocks::figure $results step vg_uv_34] - $settled) * 1e-6}]
     dict set parameters int1_settle_error [format %.3e [expr {$residue / 1.2}]]
 
-    # Second integrator
+    # Second integrator and the resonator branch
     dict set parameters int2_gain_db [format %.2f [blocks::figure $results int2 int2_gain_db]]
+    dict set parameters resonator_g [format %.5e [blocks::resonator_gain $results]]
 
     if {![dict exists $results noise]} {
         return $parameters
@@ -562,15 +629,15 @@ proc blocks::write_parameters {path parameters comment} {
 # not move a count of 256 clocks, so it takes the step's gain.
 proc blocks::decks {{noise 1}} {
     set directory $::env(SIGNOFF_DIR)
-    set runs {step int2}
+    set runs {step int2 resonator}
     set levels {}
     blocks::step_deck [file join $directory step.sp]
     blocks::int2_deck [file join $directory int2.sp]
+    blocks::resonator_deck [file join $directory resonator.sp]
     if {$noise} {
-        foreach index {0 1} level {0.16 0.32} {
-            lappend levels [blocks::gain_deck [file join $directory gain_$index.sp] $level]
-            lappend runs gain_$index
-        }
+        set levels {0.16 0.32}
+        blocks::gain_deck [file join $directory gain.sp] $levels
+        lappend runs gain
         blocks::noise_deck [file join $directory noise.sp]
         lappend runs noise
     }

@@ -35,7 +35,7 @@ RIP vcm inp 1k
 RIN vcm inn 1k
 
 * Integrator network, loop broken at both OTA inputs
-XINT vdd 0 inp inn refp refn vcmx bit bitb p1 p1b p1 p1b p2 p2b p2 p2b sump sumn outp outn sc_int1
+XINT vdd 0 inp inn refp refn vcmx vcm bit bitb p1 p1b p1 p1b p2 p2b p2 p2b vcm vcm sump sumn outp outn sc_int1
 XOTA vdd 0 gatep gaten outp outn vcm ibias dinp dinn p1 p1b p2 p2b cmo cmc ota1
 
 * Second-integrator sampling capacitor on p1 only

@@ -2,6 +2,7 @@
 
 set root [pwd]
 source [file join $root meas offset.tcl]
+source [file join $root benches model_blocks.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists ::env($name)]} {
@@ -16,7 +17,8 @@ set start 1e-6
 set startup 64
 set settle 8
 set count 24
-set columns {v(clk) v(bs) v(xdut.int1p) v(xdut.int1n)}
+set columns {v(clk) v(bs) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)}
+set resonator 0.0
 
 # Read the crossing options, off when absent
 # With sensor_offset set, the sensor sits off VCM in both runs and the residual run converts.
@@ -37,7 +39,7 @@ if {$conversion} {
 # Write a deck that holds each code of a schedule for settle + count clocks
 # CAL falls at the window numbered converting, and stays high when that is empty.
 proc write_deck {path record codes window {converting ""}} {
-    global root period start startup settle vdd sensor
+    global root period start startup settle vdd sensor columns
     set clocks [expr {$startup + [llength $codes] * $window + 2}]
     set channel [open $path w]
     puts $channel "Offset windows at pinned trim codes"
@@ -94,7 +96,7 @@ XDUT vdd 0 inp inn refp refn clk trim5 trim4 trim3 trim2 trim1 trim0 cal bs vcm 
 CBS bs 0 0.5p
 CVCM vcm 0 1p
 
-.save v(clk) v(bs) v(xdut.int1p) v(xdut.int1n)
+.save [join $columns]
 * Damped trapezoidal steps, so that the latch nodes do not ring between time points, and the KLU solver
 .option xmu=0.4 klu
 .tran 5n [expr {$start + $clocks * $period}] 0 50n
@@ -104,8 +106,8 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-linearize v(clk) v(bs) v(xdut.int1p) v(xdut.int1n)
-wrdata $record v(clk) v(bs) v(xdut.int1p) v(xdut.int1n)
+linearize [join $columns]
+wrdata $record [join $columns]
 quit
 .endc
 .end"
@@ -114,7 +116,7 @@ quit
 
 # Run one deck and read the offset of each window
 proc run_windows {name codes {converting ""}} {
-    global directory vdd startup settle count columns
+    global directory vdd startup settle count columns resonator
     set window [expr {$settle + $count}]
     set record [file join $directory $name.txt]
     file delete -force $record
@@ -134,13 +136,18 @@ proc run_windows {name codes {converting ""}} {
     set index 0
     foreach code $codes {
         set first [expr {$startup + $index * $window + $settle}]
-        lappend offsets [offset::window $table $vdd $first $count $columns]
+        lappend offsets [offset::window $table $vdd $first $count $columns $resonator]
         incr index
     }
     return $offsets
 }
 
 if {[catch {
+    # Resonator gain of this sample, for the offset estimate
+    blocks::resonator_deck [file join $directory resonator.sp]
+    set resonator [blocks::resonator_gain [blocks::run resonator]]
+    puts [format "trim: resonator gain g %.4e" $resonator]
+
     # Offset against code, one window per bit, and code 63 when the span's ends are asked for
     set codes {0 1 2 4 8 16 32}
     if {$end_codes} {
@@ -193,6 +200,7 @@ puts [format "offset_pre_mv = %.4f" [expr {1e3 * abs($pretrim)}]]
 puts [format "span_mv = %.4f" [expr {1e3 * $span}]]
 puts [format "lsb_mv = %.4f" [expr {1e3 * $lsb}]]
 puts [format "msb_dnl_lsb = %.4f" $msb_dnl]
+puts [format "resonator_g = %.5e" $resonator]
 if {$end_codes} {
     puts [format "offset_code0_mv = %.4f" [expr {1e3 * [dict get $measured 0]}]]
     puts [format "offset_code63_mv = %.4f" [expr {1e3 * [dict get $measured 63]}]]

@@ -9,7 +9,7 @@ XPH VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB CLKC phase_gen
 XMUX VDD VSS INP INN CAL VCM MXP MXN input_mux
 
 * First integrator
-XSC1 VDD VSS MXP MXN REFP REFN VCMX BIT BITB P1 P1B P1D P1DB P2 P2B P2D P2DB SUM1P SUM1N INT1P INT1N sc_int1
+XSC1 VDD VSS MXP MXN REFP REFN VCMX VCM BIT BITB P1 P1B P1D P1DB P2 P2B P2D P2DB INT2P INT2N SUM1P SUM1N INT1P INT1N sc_int1
 XOTA1 VDD VSS SUM1N SUM1P INT1P INT1N VCM IB1 DINP DINN P1 P1B P2 P2B CM1 CM1 ota1
 XTRIM VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ITRIM DINP DINN trim_dac
 

@@ -196,3 +196,96 @@ README.
      - Minor
      - The references ramp with the supply in ``bias_start``, as in the whole-modulator benches.
      - ``bias_start`` at every corner, both ramps.
+
+Review of the model and logic landings
+--------------------------------------
+
+A reading of the model, its block runs, the agreement bench, the calibration logic and its bench,
+the flow script and the SNDR measurement, with scratch runs of the noise deck, the calibration bench
+and the model, found no serious fault. Its minor findings and what answers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's swing limits are constants, not measured.
+     - Minor
+     - Kept as the architecture's budget (0.7 V differential for the first integrator, 0.8 V for
+       the second), and said so in the model's parameter file and the README.
+     - ``model.par`` of every model run.
+   * - M2
+     - The noise run checked only the A-side boost gates against the rails.
+     - Minor
+     - It checks all four gates in both phases.
+     - The noise block run of ``model`` at every corner.
+   * - M3
+     - The calibration bench never set an MSB-step DNL, while the transistors show up to
+       +-0.46 LSB.
+     - Minor
+     - Twenty cases with +0.5 and -0.5 LSB of MSB-step DNL, most within an LSB of the mid-code
+       offset.
+     - ``cal_bench``.
+
+Review of the resonator change
+------------------------------
+
+The resonator branch and the CPU budget were worked through the loop by hand and with ideal-loop
+runs of the model's equations before the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The run counts times the median run times of the CI run at commit 85719b1 added to 16,219
+       core-seconds before any resonator run, against 12,000. Eight of the seventeen
+       whole-modulator records were the agreement bench repeating the density stimulus.
+     - Serious
+     - Block runs inside a command bench run one after another. The comparator, phase generator
+       and boost step benches let the truncation error set the step instead of a fixed small
+       maximum step, the gain runs loosen the truncation tolerances at the same Newton tolerance,
+       the model measures both gain levels in one run, and the agreement bench keeps one
+       transistor record a corner.
+     - The CPU time of ``.ci/run`` and ``runs/bench_times.csv``; the old and new settings of each
+       changed bench in ``runs/timestep_gain.csv`` and ``runs/timestep_blocks.csv``.
+   * - C2
+     - Wired like the input branch, from INT2P to SUM1P, the branch adds g times V2. With +3.5e-4
+       the loop's SQNR at 1 kHz falls from 84.0 to 79.9 dB and the SNDR with the circuit noise to
+       79.1 dB, under the 80 dB row, while every DC row passes.
+     - Serious
+     - The branch is crossed, INT2N into SUM1P and INT2P into SUM1N, sampling in phase 1 and
+       delivering in phase 2. g is measured with its sign.
+     - ``resonator_g`` at every corner, and the planted case
+       ``tests/faults/resonator_uncrossed.patch``, which it catches.
+   * - C3
+     - A branch of one 2.8 fF capacitor is about a quarter edge, against 1 % for Ci1, so the
+       capacitor corners move g from 3.51e-4 to 2.98e-4, where THD at -3 dBFS is -89.0 dB. THD
+       stays under -90 dB only for g from about 3.4e-4 to 4.5e-4.
+     - Serious
+     - g = 4.0e-4 nominal, from a T of equal 51.6 fF units: two in series and fourteen to VSS,
+       g = Cu/(16 Ci1).
+     - ``resonator_g`` (3.4e-4 to 4.5e-4) at every corner, ``resonator_g_samples`` on the trim
+       bench's eight mismatch samples, and ``thd_stretch``.
+   * - C4
+     - The trim bench's window estimate FS mean(d) + dV1/(b1 N) misses g/b1 times the mean of V2,
+       up to 87 uV in a 24-clock window, enough to pick another code in about one case in six.
+     - Serious
+     - The estimate adds g/b1 times the mean of the recorded V2, with g measured on the same
+       mismatch sample before the windows are run.
+     - ``offset`` and the measurement tests on an ideal loop with g = 4.0e-4.
+   * - C5
+     - At g = 3.5e-4 the notch sits at 2.16 kHz, not at the in-band optimum of 2.31 kHz.
+     - Minor
+     - g = 4.0e-4 puts it at fclk sqrt(g a2)/(2 pi) = 2.31 kHz.
+     - ``resonator_g`` at tt.

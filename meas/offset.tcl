@@ -9,15 +9,24 @@ namespace eval offset {
 
 # Differential input seen by the loop over a window of clocks
 #
-# Each clock moves the first integrator by b1 * (vin - fullscale * d), d = +-1, so
-# vin = fullscale * mean(d) + (V1 at the end - V1 at the start) / (b1 * count).
-# V1 is read late in phase 1, when the first integrator holds; the bit of clock k
-# is read half a clock after its rising edge and acts in the phase 2 that follows.
-proc offset::window {table vdd first count {names {v(clk) v(bs) v(int1p) v(int1n)}}} {
+# Each clock moves the first integrator by b1 * (vin - fullscale * d) - g * V2, d = +-1, where
+# the resonator branch subtracts g times the second integrator's output held in phase 1, so
+# vin = fullscale * mean(d) + (V1 at the end - V1 at the start) / (b1 * count) + g / b1 * mean(V2).
+# V1 and V2 are read late in phase 1, when both integrators hold; the bit of clock k is read half
+# a clock after its rising edge and acts in the phase 2 that follows. With g at 0 the V2 columns
+# are not read.
+proc offset::window {table vdd first count {names {v(clk) v(bs) v(int1p) v(int1n)}} {g 0.0}} {
     variable b1
     variable fullscale
-    lassign $names clock bit positive negative
-    foreach name [list time $clock $bit $positive $negative] {
+    lassign $names clock bit positive negative second_positive second_negative
+    set columns [list time $clock $bit $positive $negative]
+    if {$g != 0.0} {
+        if {[llength $names] != 6} {
+            error "offset: a resonator term needs the second integrator's two columns"
+        }
+        lappend columns $second_positive $second_negative
+    }
+    foreach name $columns {
         if {![dict exists $table $name]} {
             error "offset: the record has no column $name"
         }
@@ -28,7 +37,9 @@ proc offset::window {table vdd first count {names {v(clk) v(bs) v(int1p) v(int1n
         error "offset: the record holds [llength $edges] clock edges, [expr {$first + $count + 2}] needed"
     }
 
+    # Count the bits and sum the held V2
     set sum 0
+    set second 0.0
     set bits [dict get $table $bit]
     for {set index $first} {$index < $first + $count} {incr index} {
         set edge [lindex $edges $index]
@@ -41,8 +52,14 @@ proc offset::window {table vdd first count {names {v(clk) v(bs) v(int1p) v(int1n
         } else {
             error "offset: bit level [format %.3f $level] V at clock $index is neither 0 nor 1"
         }
+        if {$g != 0.0} {
+            set held [expr {$edge + 0.4 * $period}]
+            set second [expr {$second + [density::value_at $times [dict get $table $second_positive] $held]
+                                      - [density::value_at $times [dict get $table $second_negative] $held]}]
+        }
     }
 
+    # Read the first integrator at both ends
     set states {}
     foreach index [list $first [expr {$first + $count}]] {
         set edge [lindex $edges $index]
@@ -52,7 +69,8 @@ proc offset::window {table vdd first count {names {v(clk) v(bs) v(int1p) v(int1n
                               - [density::value_at $times [dict get $table $negative] $time]}]
     }
     lassign $states start end
-    return [expr {$fullscale * double($sum) / $count + ($end - $start) / ($b1 * $count)}]
+    return [expr {$fullscale * double($sum) / $count + ($end - $start) / ($b1 * $count)
+                  + $g / $b1 * $second / $count}]
 }
 
 # Offset at any code from the offsets at code 0 and at each single bit

@@ -15,6 +15,9 @@ module dsm_model (
     real a2 = 0.5;
     real c2 = 0.25;
 
+    // Resonator: g * v2, held as phase 1 starts, is subtracted at the first integrator
+    real resonator_g = 0.0;
+
     // First integrator: effective gain at two differential output levels
     real int1_gain_low_db = 200.0;
     real int1_level_low_v = 0.32;
@@ -65,6 +68,7 @@ module dsm_model (
         else if (name == "b1") b1 = value;
         else if (name == "a2") a2 = value;
         else if (name == "c2") c2 = value;
+        else if (name == "resonator_g") resonator_g = value;
         else if (name == "int1_gain_low_db") int1_gain_low_db = value;
         else if (name == "int1_level_low_v") int1_level_low_v = value;
         else if (name == "int1_gain_high_db") int1_gain_high_db = value;
@@ -91,7 +95,7 @@ module dsm_model (
     endtask
 
     // Read the parameter file, then any plusarg overrides
-    string names[$] = '{"fullscale_v", "b1", "a2", "c2", "int1_gain_low_db", "int1_level_low_v",
+    string names[$] = '{"fullscale_v", "b1", "a2", "c2", "resonator_g", "int1_gain_low_db", "int1_level_low_v",
                         "int1_gain_high_db", "int1_level_high_v", "int1_swing_v", "int1_settle_error",
                         "int2_gain_db", "int2_swing_v", "int2_settle_error", "offset_v", "trim_lsb_v",
                         "trim_msb_dnl_lsb", "comparator_offset_v", "noise_white_v", "flicker_k_v2",
@@ -184,18 +188,21 @@ module dsm_model (
         v1 = v1_start_v;
         v2 = v2_start_v;
         bs = 1'b0;
-        $display("dsm_model: int1 gain %.1f dB at %.3f V, %.1f dB at %.3f V; int2 gain %.1f dB",
-                 int1_gain_low_db, int1_level_low_v, int1_gain_high_db, int1_level_high_v, int2_gain_db);
+        $display("dsm_model: int1 gain %.1f dB at %.3f V, %.1f dB at %.3f V; int2 gain %.1f dB; resonator g %.4e",
+                 int1_gain_low_db, int1_level_low_v, int1_gain_high_db, int1_level_high_v, int2_gain_db,
+                 resonator_g);
         $display("dsm_model: offset %.4f mV at mid-code, trim LSB %.4f mV; noise %.3f uV white, K %.3e V2 (estimated), scale %.2f",
                  offset_v * 1e3, trim_lsb_v * 1e3, noise_white_v * 1e6, flicker_k_v2, noise_scale);
     end
 
     // One conversion a clock
     // The comparator decides on v2 as phase 1 starts, and both integrators take their charge in
-    // phase 2 with the DAC set by that bit. The second integrator samples v1 before it moves.
+    // phase 2 with the DAC set by that bit. The second integrator samples v1 before it moves, and
+    // the resonator branch delivers the v2 on which the comparator decided.
     always @(posedge clk) begin
         real decision;
         real input_v;
+        real charge1;
         real gain1;
         real gain2;
         real next1;
@@ -210,14 +217,13 @@ module dsm_model (
             input_v = (cal ? 0.0 : vin) + trim_offset(trim) + noise_sample();
 
             // First integrator, charge conserved at the summing node with gain A(v)
+            charge1 = (1.0 - int1_settle_error)
+                      * (b1 * (input_v - fullscale_v * decision) - resonator_g * v2);
             gain1 = int1_gain(v1);
-            next1 = (v1 * (1.0 + 1.0 / gain1)
-                     + (1.0 - int1_settle_error) * b1 * (input_v - fullscale_v * decision))
-                    / (1.0 + (1.0 + b1) / gain1);
+            next1 = (v1 * (1.0 + 1.0 / gain1) + charge1) / (1.0 + (1.0 + b1 + resonator_g) / gain1);
             gain1 = int1_gain(next1);
-            next1 = (v1 * (1.0 + 1.0 / int1_gain(v1))
-                     + (1.0 - int1_settle_error) * b1 * (input_v - fullscale_v * decision))
-                    / (1.0 + (1.0 + b1) / gain1);
+            next1 = (v1 * (1.0 + 1.0 / int1_gain(v1)) + charge1)
+                    / (1.0 + (1.0 + b1 + resonator_g) / gain1);
 
             // Second integrator
             gain2 = 10.0 ** (int2_gain_db / 20.0);

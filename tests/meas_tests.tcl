@@ -84,6 +84,27 @@ check "window without the integrator fails" {
     offset::window [density::read_table $cases/density_high.txt] 1.8 20 64
 } "error: *no column*"
 
+# Offset window on an ideal loop with the resonator branch, g = 4.0e-4
+set columns {v(clk) v(bs) v(int1p) v(int1n) v(int2p) v(int2n)}
+check "window with the resonator term reads +2.34 mV" {
+    format %.4f [expr {1e3 * [offset::window [density::read_table $cases/offset_resonator.txt] 1.8 20 24 $columns 4.0e-4]}]
+} 2.3400
+check "a later window with the resonator term agrees" {
+    format %.4f [expr {1e3 * [offset::window [density::read_table $cases/offset_resonator.txt] 1.8 70 32 $columns 4.0e-4]}]
+} 2.3400
+check "window without the resonator term misses by over 10 uV" {
+    expr {abs([offset::window [density::read_table $cases/offset_resonator.txt] 1.8 20 24 $columns] - 2.34e-3) > 10e-6}
+} 1
+check "resonator term of the wrong sign misses" {
+    expr {abs([offset::window [density::read_table $cases/offset_resonator.txt] 1.8 20 24 $columns -4.0e-4] - 2.34e-3) > 10e-6}
+} 1
+check "resonator term without the second integrator fails" {
+    offset::window [density::read_table $cases/offset_plus.txt] 1.8 20 24 {v(clk) v(bs) v(int1p) v(int1n)} 4.0e-4
+} "error: *second integrator*"
+check "resonator term on a record without V2 fails" {
+    offset::window [density::read_table $cases/offset_plus.txt] 1.8 20 24 $columns 4.0e-4
+} "error: *no column v(int2p)*"
+
 # Trim search on linear tables, code step -0.381 mV
 proc linear_table {zero} {
     set table [dict create 0 $zero]

@@ -1,8 +1,8 @@
 # Synthetic records for the measurement tests
 #
 # Generated files: density_high.txt, density_low.txt, density_truncated.txt,
-# density_garbled.txt, density_midlevel.txt, offset_plus.txt, offset_minus.txt and every
-# sndr_*.txt record are written by this script.
+# density_garbled.txt, density_midlevel.txt, offset_plus.txt, offset_minus.txt,
+# offset_resonator.txt and every sndr_*.txt record are written by this script.
 
 set period 976.5625e-9
 set vdd 1.8
@@ -64,10 +64,16 @@ close $channel
 write_record density_midlevel.txt $high {200 0.9}
 
 # Ideal second-order loop at a small DC input, with the first integrator's state
-proc write_loop {path vin clocks} {
+# With g the resonator branch subtracts g times the V2 held in phase 1, and the record also keeps
+# the second integrator's state.
+proc write_loop {path vin clocks {g 0.0}} {
     global period vdd
     set channel [open $path w]
-    puts $channel " time            v(clk)          v(bs)           v(int1p)        v(int1n)"
+    if {$g == 0.0} {
+        puts $channel " time            v(clk)          v(bs)           v(int1p)        v(int1n)"
+    } else {
+        puts $channel " time            v(clk)          v(bs)           v(int1p)        v(int1n)        v(int2p)        v(int2n)"
+    }
     set v1 0.0
     set v2 0.0
     set bit 0
@@ -76,21 +82,27 @@ proc write_loop {path vin clocks} {
         set previous $bit
         set bit [expr {$v2 > 0}]
         set feedback [expr {$bit ? 0.8 : -0.8}]
-        set next1 [expr {$v1 + 0.25 * ($vin - $feedback)}]
-        set v2 [expr {$v2 + 0.5 * $v1 - 0.25 * $feedback}]
+        set next1 [expr {$v1 + 0.25 * ($vin - $feedback) - $g * $v2}]
+        set next2 [expr {$v2 + 0.5 * $v1 - 0.25 * $feedback}]
         set half [expr {$period / 2}]
-        foreach {offset clk level state} [list 0 0 $previous $v1 2e-9 $vdd $previous $v1 \
-                20e-9 $vdd $previous $v1 22e-9 $vdd $bit $v1 $half $vdd $bit $v1 \
-                [expr {$half + 2e-9}] 0 $bit $v1 [expr {$half + 50e-9}] 0 $bit $next1] {
-            puts $channel [format " %.9e %.4e %.4e %.9e %.9e" [expr {$start + $offset}] $clk \
+        foreach {offset clk level state second} [list 0 0 $previous $v1 $v2 2e-9 $vdd $previous $v1 $v2 \
+                20e-9 $vdd $previous $v1 $v2 22e-9 $vdd $bit $v1 $v2 $half $vdd $bit $v1 $v2 \
+                [expr {$half + 2e-9}] 0 $bit $v1 $v2 [expr {$half + 50e-9}] 0 $bit $next1 $next2] {
+            set line [format " %.9e %.4e %.4e %.9e %.9e" [expr {$start + $offset}] $clk \
                 [expr {$level ? $vdd : 0.0}] [expr {0.9 + $state / 2}] [expr {0.9 - $state / 2}]]
+            if {$g != 0.0} {
+                append line [format " %.9e %.9e" [expr {0.9 + $second / 2}] [expr {0.9 - $second / 2}]]
+            }
+            puts $channel $line
         }
         set v1 $next1
+        set v2 $next2
     }
     close $channel
 }
 write_loop offset_plus.txt 1.23e-3 120
 write_loop offset_minus.txt -4.56e-3 120
+write_loop offset_resonator.txt 2.34e-3 120 4.0e-4
 
 # Write a record in the model's layout, a header 'clocks N' and one bit or sample a line
 proc write_samples {path values {format %d} {comments {}}} {
