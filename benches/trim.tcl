@@ -17,12 +17,13 @@ set start 1e-6
 set startup 64
 set settle 8
 set count 24
+set window [expr {$settle + $count}]
 set columns {v(clk) v(bs) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)}
 set resonator 0.0
 
 # Read the crossing options, off when absent
-# With sensor_offset set, the sensor sits off VCM in both runs and the residual run converts.
-# Without it, both runs stay in calibration mode as in CI.
+# With sensor_offset set, the sensor sits off VCM throughout and the windows after the table
+# convert. Without it, the whole run stays in calibration mode as in CI.
 foreach name {SIGNOFF_END_CODES SIGNOFF_SENSOR_OFFSET} {
     if {[info exists ::env($name)] && ![string is double -strict $::env($name)]} {
         puts stderr "trim: $name is not a number: $::env($name)"
@@ -36,10 +37,38 @@ if {$conversion} {
     set sensor [format %.6g [expr {0.9 + $::env(SIGNOFF_SENSOR_OFFSET)}]]
 }
 
+# Time at a fraction of a clock into a window
+proc window_time {index fraction} {
+    global start startup window period
+    return [expr {$start + ($startup + $index * $window + $fraction) * $period}]
+}
+
+# PWL points of one trim bit over a schedule of codes, a step three quarters of a clock into each window
+# The closing integrator state of a window is read at 0.4 of the next window's first clock, and a
+# code step before it moves the held output and spoils that window.
+proc trim_points {bit codes} {
+    global vdd
+    set level 0
+    set index 0
+    foreach code $codes {
+        set next [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+        if {$index == 0} {
+            set points "0 0 1e-6 $next"
+        } elseif {$next != $level} {
+            set time [window_time $index 0.75]
+            append points " $time $level [expr {$time + 2e-9}] $next"
+        }
+        set level $next
+        incr index
+    }
+    return $points
+}
+
 # Write a deck that holds each code of a schedule for settle + count clocks
-# CAL falls at the window numbered converting, and stays high when that is empty.
-proc write_deck {path record codes window {converting ""}} {
-    global root period start startup settle vdd sensor columns
+# CAL falls at the window numbered converting, and stays high when that is empty. The deck has no
+# control block: the run is driven through ngspice's standard input.
+proc write_deck {path codes {converting ""}} {
+    global root period start startup window sensor columns
     set clocks [expr {$startup + [llength $codes] * $window + 2}]
     set channel [open $path w]
     puts $channel "Offset windows at pinned trim codes"
@@ -63,31 +92,14 @@ RINN ins inn 1k"
     if {$converting eq ""} {
         puts $channel "VCAL cals 0 PWL(0 0 1u {vdd})"
     } else {
-        set time [expr {$start + ($startup + $converting * $window + 0.75) * $period}]
+        set time [window_time $converting 0.75]
         puts $channel "VCAL cals 0 PWL(0 0 1u {vdd} $time {vdd} [expr {$time + 2e-9}] 0)"
     }
     puts $channel "RCAL cals cal 1k"
 
-    # Step each trim bit three quarters of a clock into its window
-    # The last window's closing integrator state is read at 0.4 of that clock, and a code
-    # step before it moves the held output and spoils that window.
     puts $channel "\n* Trim code schedule"
     for {set bit 5} {$bit >= 0} {incr bit -1} {
-        set points "0 0"
-        set level 0
-        set index 0
-        foreach code $codes {
-            set next [expr {(($code >> $bit) & 1) ? $vdd : 0}]
-            if {$index == 0} {
-                set points "0 0 1e-6 $next"
-            } elseif {$next != $level} {
-                set time [expr {$start + ($startup + $index * $window + 0.75) * $period}]
-                append points " $time $level [expr {$time + 2e-9}] $next"
-            }
-            set level $next
-            incr index
-        }
-        puts $channel "VT$bit ts$bit 0 PWL($points)"
+        puts $channel "VT$bit ts$bit 0 PWL([trim_points $bit $codes])"
         puts $channel "RT$bit ts$bit trim$bit 1k"
     }
 
@@ -100,46 +112,55 @@ CVCM vcm 0 1p
 * Damped trapezoidal steps, so that the latch nodes do not ring between time points, and the KLU solver
 .option xmu=0.4 klu
 .tran 5n [expr {$start + $clocks * $period}] 0 50n
-
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-linearize [join $columns]
-wrdata $record [join $columns]
-quit
-.endc
 .end"
     close $channel
 }
 
-# Run one deck and read the offset of each window
-proc run_windows {name codes {converting ""}} {
-    global directory vdd startup settle count columns resonator
-    set window [expr {$settle + $count}]
-    set record [file join $directory $name.txt]
-    file delete -force $record
-    write_deck [file join $directory $name.sp] $record $codes $window $converting
-    if {$converting eq ""} {
-        puts "trim: running $name, codes $codes"
-    } else {
-        puts "trim: running $name, codes $codes, converting from window $converting"
+# Send one command to the interactive ngspice and return what it printed
+# A marker echoed after the command ends the reply. A line that makes the run's figures worthless
+# ends the bench, even where ngspice carried on.
+proc command {session text} {
+    global log
+    puts $session $text
+    puts $session "echo @@trim@@"
+    set reply ""
+    while {1} {
+        if {[gets $session line] < 0} {
+            error "ngspice ended during '$text'; see table.log"
+        }
+        puts $log $line
+        if {[string match *@@trim@@* $line] && ![string match *echo* $line]} {
+            break
+        }
+        append reply $line\n
     }
-    flush stdout
-    if {[catch {exec ngspice -b [file join $directory $name.sp] > [file join $directory $name.log] 2>@1} message]} {
-        puts stderr "trim: ngspice failed on $name: $message"
-        exit 1
+    flush $log
+    foreach line [split $reply "\n"] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|simulation\(s\) aborted|Timestep too small|no such command} $line]} {
+            error "ngspice reported '[string trim $line]' during '$text'; see table.log"
+        }
     }
+    return $reply
+}
+
+# Read the offset of each window numbered in indices from a record
+proc window_offsets {record indices} {
+    global vdd startup window settle count columns resonator
     set table [density::read_table $record]
     set offsets {}
-    set index 0
-    foreach code $codes {
-        set first [expr {$startup + $index * $window + $settle}]
-        lappend offsets [offset::window $table $vdd $first $count $columns $resonator]
-        incr index
+    foreach index $indices {
+        lappend offsets [offset::window $table $vdd [expr {$startup + $index * $window + $settle}] $count $columns $resonator]
     }
     return $offsets
+}
+
+# Read the time that the run has reached
+proc reached {session} {
+    set reply [command $session "let reached = time\[length(time) - 1\]\necho reached = \$&reached"]
+    if {![regexp -line {^reached = (\S+)$} $reply -> time] || ![string is double -strict $time]} {
+        error "ngspice gave no time reached"
+    }
+    return $time
 }
 
 if {[catch {
@@ -153,8 +174,40 @@ if {[catch {
     if {$end_codes} {
         lappend codes 63
     }
+    set table_windows [llength $codes]
+
+    # Follow the table with the windows at the chosen code, in the same run
+    # The windows after the table first hold the table's last code, until the search has chosen.
+    # With the sensor off VCM, code 0 converts for one window first.
+    set after [expr {$conversion ? [list 0 [lindex $codes end]] : [list [lindex $codes end]]}]
+    set converting [expr {$conversion ? $table_windows : ""}]
+    set deck [file join $directory table.sp]
+    write_deck $deck [concat $codes $after] $converting
+
+    set log [open [file join $directory table.log] w]
+    set session [open "|ngspice -i $deck 2>@1" r+]
+    fconfigure $session -buffering line
+    command $session "set noaskquit"
+    command $session "set num_threads=1"
+
+    # Run to just after the table's last closing state, before the next code step
+    set pause [window_time $table_windows 0.6]
+    puts "trim: running the table, codes $codes, then the chosen code in the same run"
+    flush stdout
+    command $session "stop when time = $pause"
+    command $session "run"
+    if {[reached $session] < $pause - 60e-9} {
+        error "the run stopped before the end of the table"
+    }
+    set record [file join $directory table.txt]
+    command $session "set wr_singlescale\nset wr_vecnames\nlinearize [join $columns]\nwrdata $record [join $columns]\nsetplot tran1"
+
     set measured [dict create]
-    foreach code $codes value [run_windows table $codes] {
+    set indices {}
+    for {set index 0} {$index < $table_windows} {incr index} {
+        lappend indices $index
+    }
+    foreach code $codes value [window_offsets $record $indices] {
         dict set measured $code $value
         puts [format "trim: code %2d offset %+8.4f mV" $code [expr {1e3 * $value}]]
     }
@@ -172,23 +225,35 @@ if {[catch {
         puts [format "trim: measured span %.3f mV from codes 0 and 63" [expr {1e3 * $span_measured}]]
     }
 
-    # Search, then the residual at the chosen code in a fresh run of the same sample
+    # Search, then continue the run at the chosen code
     set chosen [offset::search $measured]
     puts [format "trim: search chose code %d, predicted %+.4f mV" $chosen [expr {1e3 * [offset::predict $measured $chosen]}]]
-    # Convert in the windows after the first when the sensor is off VCM
-    # The first window stays in calibration mode at code 0, so that the check below compares
-    # like with like, and the second reads code 0 converting.
+    set schedule [concat $codes [lreplace $after end end $chosen]]
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        command $session "alter @vt$bit\[pwl\] = \[ [trim_points $bit $schedule] \]"
+    }
+    command $session "resume"
+    set record [file join $directory residual.txt]
+    command $session "linearize [join $columns]\nwrdata $record [join $columns]"
+    puts $session "quit"
+    while {[gets $session line] >= 0} {
+        puts $log $line
+    }
+    close $log
+    if {[catch {close $session} message]} {
+        error "ngspice failed: [string range $message 0 200]"
+    }
+
+    set indices {}
+    for {set index 0} {$index < [llength $after]} {incr index} {
+        lappend indices [expr {$table_windows + $index}]
+    }
+    set results [window_offsets $record $indices]
+    set residual [lindex $results end]
     if {$conversion} {
-        lassign [run_windows residual [list 0 0 $chosen] 1] repeat converted residual
+        set converted [lindex $results 0]
         puts [format "trim: code 0 converting with the sensor at %s V reads %+.4f mV" \
             $sensor [expr {1e3 * $converted}]]
-    } else {
-        lassign [run_windows residual [list 0 $chosen]] repeat residual
-    }
-    set drift [expr {abs($repeat - [dict get $measured 0])}]
-    if {$drift > 50e-6} {
-        error [format "code 0 reads %.4f mV in the second run against %.4f mV, so the sample was not reproduced" \
-            [expr {1e3 * $repeat}] [expr {1e3 * [dict get $measured 0]}]]
     }
 } message]} {
     puts stderr "trim: $message"
@@ -207,5 +272,5 @@ if {$end_codes} {
     puts [format "span_measured_mv = %.4f" [expr {1e3 * $span_measured}]]
 }
 if {$conversion} {
-    puts [format "conversion_shift_mv = %.4f" [expr {1e3 * ($converted - $repeat)}]]
+    puts [format "conversion_shift_mv = %.4f" [expr {1e3 * ($converted - [dict get $measured 0])}]]
 }

@@ -2,13 +2,13 @@
 .subckt ota1 VDD VSS INP INN OUTP OUTN VCM IBIAS DINP DINN P1 P1B P2 P2B CMO CMC
 
 * Bias reference, 2.5 uA legs
-XDN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA from bias_gen
-XMNB1 VBPB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the reference
-XMPB0 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for mirror matching
+XDN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ 10 uA from bias_gen, four units of the mirrors below, 16 um2 so that the tail mirrors hold the trim span
+XMNB1 VBPB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the reference, 1 um wide against the narrow-device spread
+XMPB0 VBPB VBPB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for mirror matching
 
 * Tail, gm/ID about 12 so that it stays saturated 0.18 V above VSS
-XMPB1 VBT VBPB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNT0 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/48 of the tail
+XMPB1 VBT VBPB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ two units, 5 uA into the tail diode
+XMNT0 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/24 of the tail, the largest share of the trim span spread
 XMT TAIL VBT VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=1 nf=8 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 120 uA, Vdsat 0.11 V
 
 * Input pair, size fixed by the VCMX replica in bias_gen
@@ -31,15 +31,15 @@ XMPM1 YA CMC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=2 ad=11.6 as=11.6 pd=80
 XMPM2 YB CMC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Load bias, also the common-mode reference of CMC
-XMNB2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNB2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPL0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2.8 L=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 1/29 of one load, whose 0.25 V drain-source costs it half its saturated current
 
 * Drain reference of the NMOS boost loops, a Vgs difference above the input pair's source
 * VRN sits 0.15 to 0.19 V above TAIL at every corner, whatever the input common mode does.
-XMPB2 VRA VBPB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA, returns through TAIL
+XMPB2 VRA VBPB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA, returns through TAIL
 XMRA VRA VRA TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ standard threshold at four times the follower's density
 XMRB VDD VRA VRN VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ low-threshold follower, weak inversion keeps the difference flat
-XMNB3 VRN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ follower sink, 2.5 uA
+XMNB3 VRN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower sink, 2.5 uA
 
 * Drain reference of the PMOS boost loops, a follower on the load's gate
 * VRP sits below VDD by the load's overdrive plus the follower's subthreshold swing.
@@ -47,7 +47,7 @@ XMPB3 VRP VBPB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2
 XMPF VSS VBP VRP VRP sky130_fd_pr__pfet_01v8 W=24 L=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ own well at its source, deep weak inversion
 
 * Boost amplifier bias
-XMNB4 VBPR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNB4 VBPR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPR0 VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as Pr
 
 * Vb replicas of Nr and Pr

@@ -62,8 +62,8 @@ runs of the plan, not from this design's benches.
        263 to 316 core-minutes.
      - Serious
      - The trim bench measures the offset at pinned codes in short windows of one run, runs the
-       search on that table and measures the residual at the chosen code in a second short run. Every
-       bench is timed.
+       search on that table while the run is held, and continues the same run at the chosen code to
+       measure the residual. Every bench is timed.
      - ``trim`` and ``runs/bench_times.csv``.
    * - R7
      - Two ideal loops that differ only in start state differ by up to 2 counts (0.0078), against the

@@ -4,11 +4,11 @@
 # A MOS lists its drain, gate and source, a MIM cap its top plate first, a resistor its two ends.
 # The nf of a resistor is its number of series units, and its L is their total.
 set subckt(ota1) {
-    XDN0  nfet_01v8     2    2   1 {IBIAS IBIAS VSS}
-    XMNB1 nfet_01v8     0.5  2   1 {VBPB IBIAS VSS}
-    XMPB0 pfet_01v8     2    2   1 {VBPB VBPB VDD}
-    XMPB1 pfet_01v8     2    2   1 {VBT VBPB VDD}
-    XMNT0 nfet_01v8     2    1   1 {VBT VBT VSS}
+    XDN0  nfet_01v8     4    4   4 {IBIAS IBIAS VSS}
+    XMNB1 nfet_01v8     1    4   1 {VBPB IBIAS VSS}
+    XMPB0 pfet_01v8     4    4   1 {VBPB VBPB VDD}
+    XMPB1 pfet_01v8     8    4   2 {VBT VBPB VDD}
+    XMNT0 nfet_01v8     4    1   1 {VBT VBT VSS}
     XMT   nfet_01v8     96   1   8 {TAIL VBT VSS}
     XM1   nfet_01v8_lvt 96   1   8 {DINP INP TAIL}
     XM2   nfet_01v8_lvt 96   1   8 {DINN INN TAIL}
@@ -20,15 +20,15 @@ set subckt(ota1) {
     XMPL2 pfet_01v8     40   1   2 {YB VBP VDD}
     XMPM1 pfet_01v8     40   1   2 {YA CMC VDD}
     XMPM2 pfet_01v8     40   1   2 {YB CMC VDD}
-    XMNB2 nfet_01v8     0.5  2   1 {VBP IBIAS VSS}
+    XMNB2 nfet_01v8     1    4   1 {VBP IBIAS VSS}
     XMPL0 pfet_01v8     2.8  1   1 {VBP VBP VDD}
-    XMPB2 pfet_01v8     2    2   1 {VRA VBPB VDD}
+    XMPB2 pfet_01v8     4    4   1 {VRA VBPB VDD}
     XMRA  nfet_01v8     8    2   2 {VRA VRA TAIL}
     XMRB  nfet_01v8_lvt 32   2   4 {VDD VRA VRN}
-    XMNB3 nfet_01v8     0.5  2   1 {VRN IBIAS VSS}
+    XMNB3 nfet_01v8     1    4   1 {VRN IBIAS VSS}
     XMPB3 pfet_01v8     1    4   1 {VRP VBPB VDD}
     XMPF  pfet_01v8     24   1   4 {VSS VBP VRP}
-    XMNB4 nfet_01v8     0.5  2   1 {VBPR IBIAS VSS}
+    XMNB4 nfet_01v8     1    4   1 {VBPR IBIAS VSS}
     XMPR0 pfet_01v8     4    4   1 {VBPR VBPR VDD}
     XPRA  pfet_01v8     4    4   1 {VBA VBPR VDD}
     XNRA  nfet_01v8     4    4   1 {VBA VBA VSS}

@@ -33,8 +33,8 @@ proc offset::window {table vdd first count {names {v(clk) v(bs) v(int1p) v(int1n
     }
     set times [dict get $table time]
     set edges [density::rising_edges $times [dict get $table $clock] [expr {$vdd / 2.0}]]
-    if {[llength $edges] < $first + $count + 2} {
-        error "offset: the record holds [llength $edges] clock edges, [expr {$first + $count + 2}] needed"
+    if {[llength $edges] < $first + $count + 1 || $first < 1} {
+        error "offset: the record holds [llength $edges] clock edges, [expr {$first + $count + 1}] needed from edge 1 on"
     }
 
     # Count the bits and sum the held V2
@@ -60,10 +60,16 @@ proc offset::window {table vdd first count {names {v(clk) v(bs) v(int1p) v(int1n
     }
 
     # Read the first integrator at both ends
+    # A record that stops within the window's last clock has no edge after it, so the period is
+    # then taken from the clock before.
     set states {}
     foreach index [list $first [expr {$first + $count}]] {
         set edge [lindex $edges $index]
-        set period [expr {[lindex $edges [expr {$index + 1}]] - $edge}]
+        if {$index + 1 < [llength $edges]} {
+            set period [expr {[lindex $edges [expr {$index + 1}]] - $edge}]
+        } else {
+            set period [expr {$edge - [lindex $edges [expr {$index - 1}]]}]
+        }
         set time [expr {$edge + 0.4 * $period}]
         lappend states [expr {[density::value_at $times [dict get $table $positive] $time]
                               - [density::value_at $times [dict get $table $negative] $time]}]

@@ -77,6 +77,25 @@ check "window reads -4.56 mV" {
 check "a later, shorter window agrees" {
     format %.4f [expr {1e3 * [offset::window [density::read_table $cases/offset_plus.txt] 1.8 60 32]}]
 } 1.2300
+# Keep the rows of a table up to a time
+proc table_until {table limit} {
+    set last [lsearch -real -sorted -increasing -bisect [dict get $table time] $limit]
+    set kept [dict create]
+    dict for {name values} $table {
+        dict set kept $name [lrange $values 0 $last]
+    }
+    return $kept
+}
+check "a record that stops within the window's last clock reads the same" {
+    set table [density::read_table $cases/offset_plus.txt]
+    set edge [lindex [density::rising_edges [dict get $table time] [dict get $table v(clk)] 0.9] 84]
+    format %.4f [expr {1e3 * [offset::window [table_until $table [expr {$edge + 0.6 * 976.5625e-9}]] 1.8 20 64]}]
+} 1.2300
+check "a record that stops before the window's last clock fails" {
+    set table [density::read_table $cases/offset_plus.txt]
+    set edge [lindex [density::rising_edges [dict get $table time] [dict get $table v(clk)] 0.9] 84]
+    offset::window [table_until $table [expr {$edge - 0.4 * 976.5625e-9}]] 1.8 20 64
+} "error: *clock edges*"
 check "window past the record fails" {
     offset::window [density::read_table $cases/offset_plus.txt] 1.8 100 64
 } "error: *clock edges*"
