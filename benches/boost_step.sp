@@ -77,7 +77,10 @@ XCLNB outn_b 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCLPH outp_h 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCLNH outn_h 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear
+* The forcing sources carry about 0.1 uA, so an absolute tolerance of 1e-14 A is still a
+* ten-millionth of it. At 1e-15 A the hot corners stopped with a time step too small once the
+* first OTA's bias mirrors were enlarged.
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9 method=gear
 .save i(VOPB) i(VONB) i(VOPH) i(VONH) v(xboost.gna) v(xboost.gnb) v(xboost.gpa) v(xboost.gpb)
 
 .control

@@ -70,8 +70,8 @@ XLND outn_d vcm_d sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 
 * Damped trapezoidal steps at reltol=1e-5. The settled error depends on the Newton tolerance, while
 * the truncation tolerance mostly sets the step at the clock edges, so chgtol and trtol are loosened:
-* at tt and ff_hot the figure moves by under 0.05 dB in half the time (runs/timestep_gain.csv).
-.options reltol=1e-5 chgtol=1e-13 trtol=20 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu
+* at tt and ff_hot the figure moves by under 0.1 dB in under half the time (runs/timestep_gain.csv).
+.options reltol=1e-5 chgtol=1e-13 trtol=30 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu
 .save v(sump_u) v(sumn_u) v(outp_u) v(outn_u) v(sump_d) v(sumn_d) v(outp_d) v(outn_d)
 
 .control

@@ -9,9 +9,10 @@ namespace eval blocks {
 
     # Set the transient block runs' tolerances
     # The gain and step runs read microvolts at the summing nodes, so they keep the Newton
-    # tolerance tight; the resonator run reads millivolts of drift at the default reltol, within
-    # 1 % of reltol=1e-5 (runs/timestep_gain.csv).
-    variable options "reltol=1e-4 trtol=15 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu"
+    # tolerance of the int1_gain bench and loosen the truncation tolerances, which mostly set the
+    # step at the clock edges. The resonator run reads millivolts of drift at the default reltol,
+    # within 1 % of reltol=1e-5 (runs/timestep_gain.csv).
+    variable options "reltol=1e-5 chgtol=1e-13 trtol=30 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu"
     variable resonator_options "abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu"
 }
 
