@@ -51,11 +51,12 @@ bench:
 
 # Crossing runs outside CI, recorded in runs/crossings.csv
 # A failed group is recorded by its script and the next group still runs, so that one miss does not
-# cost the hours of the groups after it. The target fails at the end if any group failed.
+# cost the time of the groups after it. The target fails at the end if any group failed. Each group
+# runs on every core, so run the target alone on the machine.
 crossings:
 	@failed=""; \
-	group() { name=$$1; shift; tclsh crossings/run.tcl $$name "$$@" -j 3 || failed="$$failed $$name"; }; \
-	group blocks bias_start ota2_stb comparator phase_gen --corner $(CROSSING_CORNERS); \
+	group() { name=$$1; shift; tclsh crossings/run.tcl $$name "$$@" || failed="$$failed $$name"; }; \
+	group blocks bias_start ota2_stb comparator phase_gen resonator --corner $(CROSSING_CORNERS); \
 	group ota1 ota1_stb boost_step int1_gain --corner $(CROSSING_CORNERS); \
 	group density density --corner $(CROSSING_CORNERS) --at xin=-0.5,0.5; \
 	group common_mode density --corner ss_cold --at xin=-0.5,0.5 --at sensor_offset=-0.05,0.05 --at ref_cm=0.85,0.95; \
