@@ -26,18 +26,22 @@ Block diagram
           CAL --+   TRIM -[trim_dac]          +-------- BIT, BITB <------+
     CLK -[phase_gen]- P1 P1D P2 P2D (and inverses), CLKC
     REFP,REFN - DAC1, DAC2;  [bias_gen] - every bias, VCM (output pin), VCMX
+    INT2 -[resonator branch, g = 4.0e-4, crossed]- SUM1, inside sc_int1
 
     CLK, RST_N, BS --> [dsm_cal] --> TRIM[5:0], CAL (to the core), CAL_DONE, CAL_RANGE
 
 The loop coefficients are Cs1/Ci1 = 0.25 at the input and the first DAC, Cs2/Ci2 = 0.5 and Cd2/Ci2
-= 0.25 at the second integrator, so the noise transfer function is (1 - z^-1)^2.
+= 0.25 at the second integrator. A resonator branch in the first integrator subtracts g = 4.0e-4
+of the second integrator's output each clock, which moves the two zeros of the noise transfer
+function from DC to +-2.31 kHz inside the band. The branch is a T of equal MIM units, so g follows
+the integrating capacitor over the capacitor corners (3.9e-4 to 4.2e-4, transistors).
 
 .. image:: ota1_layout.png
    :alt: Layout of the first OTA with its four boost integrators and common-mode feedback
    :width: 480
 
 The first OTA, drawn from the kit's device generators with a common-centroid input pair, occupies
-24797 um2 and passes the kit's KLayout DRC deck and Magic's rules with no error, and netgen LVS.
+25133 um2 and passes the kit's KLayout DRC deck and Magic's rules with no error, and netgen LVS.
 
 Pins
 ----
@@ -154,8 +158,7 @@ Start-up
 
 Bring up VDD, REFP and REFN together, as every bench does, and hold RST_N low until the supply is
 within its range. The bias generator starts within 5.7 us of the supply reaching 95 % at every
-corner (``bias_start``, 1 us and 1 ms ramps, schematic, CI run at 85719b1; 11.0 us at the
-crossings at bd4c22a, before the bias core was resized). The density benches power
+corner (``bias_start``, 1 us and 1 ms ramps, schematic, CI run at 4d871df; 5.62 us at ss_cold). The density benches power
 up from a 1 us ramp and count the bits from the 97th clock on, and meet their rows. The calibration
 waits 256 clocks after RST_N rises, so you may release RST_N as soon as the supply and references
 are up.
@@ -256,17 +259,45 @@ run. Source says what the figure was simulated on:
 - RTL is the calibration logic in Icarus, and routed is its netlist after the stock OpenROAD flow.
 
 Every figure below comes from ``signoff run signoff/dsm.toml`` and ``signoff run
-signoff/ota1.toml`` inside ``.ci/run`` on a clean clone at commit 85719b1. The table is written by
+signoff/ota1.toml`` inside ``.ci/run`` on a clean clone at commit 4d871df. The table is written by
 ``doc/performance.tcl`` from that run's ``spec/values.csv`` files.
 
 .. include:: performance.rst
 
 The calibration logic's rows run once, under tt, because neither Icarus nor the flow's own slow and
-fast timing depends on the corner. The stretch rows are printed and gate nothing. ``sndr_stretch``
-is out of reach with the plain (1 - z^-1)^2 loop, whose quantization noise alone sets the SNDR near
-84.5 dB, and ``thd_stretch`` too: with ideal integrators and no noise the model reads -85.5 dB at
--3 dBFS, a third harmonic that the single-bit loop makes itself. The supply current is that of the
-core alone, 228 uA at 1.80 V (0.41 mW) at tt, extracted first OTA, CI run at 85719b1. The calibration logic's current is not included.
+fast timing depends on the corner. The stretch rows are printed and gate nothing. With the
+resonator zeros ``thd_stretch`` is met at every corner, and ``sndr_stretch`` at tt and ss_cold. At
+ss_hot and ff_hot the SNDR stays near 85 dB: the sampled noise of the 2 pF sampling capacitors
+alone lies 89.7 dB below a -6 dBFS sine at 125 C, and the loop's own quantization noise about 88 dB
+below it (the model's SQNR, 87.9 to 88.8 dB). The supply current is that of the core alone, 236 uA
+at 1.80 V (0.43 mW) at tt, extracted first OTA, CI run at 4d871df. The calibration logic's current is
+not included.
+
+Figure of merit
+~~~~~~~~~~~~~~~
+
+The Schreier figure of merit, SNDR + 10 log10(bandwidth / power), uses the 4 kHz band and the core's
+supply current at tt, 236 uA at 1.80 V (425 uW), so 10 log10(4 kHz / 425 uW) = 69.7 dB:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Where
+     - SNDR at -6 dBFS (model)
+     - Power
+     - Figure of merit
+   * - tt
+     - 86.1 dB
+     - 425 uW
+     - 155.8 dB
+   * - worst corner (ff_hot SNDR, tt power)
+     - 84.8 dB
+     - 425 uW
+     - 154.5 dB
+
+The SNDR is the specification's, at -6 dBFS, not a peak SNDR over input level. What is drawn, the first OTA with its boost integrators and common-mode feedback, occupies 25133 um2
+(0.025 mm2). The other blocks are schematics, so the core's area is not known yet.
 
 The plots below are drawn by ``doc/plots.tcl`` (``make datasheet``) from the records in ``runs/``,
 and each names the command and commit that made its record.

@@ -252,13 +252,14 @@ runs of the model's equations before the change was built.
        core-seconds before any resonator run, against 12,000. Eight of the seventeen
        whole-modulator records were the agreement bench repeating the density stimulus.
      - Serious
-     - Block runs inside a command bench run one after another. The comparator, phase generator
-       and boost step benches let the truncation error set the step instead of a fixed small
-       maximum step, the gain runs loosen the truncation tolerances at the same Newton tolerance,
-       the model measures both gain levels in one run, and the agreement bench keeps one
-       transistor record a corner.
-     - The CPU time of ``.ci/run`` and ``runs/bench_times.csv``; the old and new settings of each
-       changed bench in ``runs/timestep_gain.csv`` and ``runs/timestep_blocks.csv``.
+     - Block runs inside a command bench run one after another. The comparator and phase
+       generator benches let the truncation error set the step instead of a fixed small maximum
+       step, the gain runs loosen the truncation tolerances at the same Newton tolerance, the model
+       measures both gain levels in one run, the trim bench continues its table's run at the chosen
+       code, and the agreement bench keeps one transistor record a corner.
+     - The CPU time of ``.ci/run`` (10,643 core-seconds in 1671 s at commit 4d871df) and
+       ``runs/bench_times.csv``; the old and new settings of each changed bench in
+       ``runs/timestep_gain.csv``, ``runs/timestep_blocks.csv`` and ``runs/trim_run.csv``.
    * - C2
      - Wired like the input branch, from INT2P to SUM1P, the branch adds g times V2. With +3.5e-4
        the loop's SQNR at 1 kHz falls from 84.0 to 79.9 dB and the SNDR with the circuit noise to

@@ -364,3 +364,219 @@ creep, about 0.5 %, and read 2.57 us. The bench now integrates with Gear steps, 
 and reads 0.51 to 5.67 us over the four corners and both ramps, against 0.85 to 5.94 us for the old
 bias generator with Gear steps. The bench's stand-in for the trim DAC's reference diode follows the
 new nine-finger diode.
+
+CI past its time on a loaded machine
+------------------------------------
+
+``.ci/run`` on a clean clone of commit 1831044 with an empty HOME took 7366 s on a machine of the
+same kind, past CI's 120 minutes, with 52,600 core-seconds of CPU, and its check of
+``signoff/dsm.toml`` ended in ERROR: two trim samples had not finished within signoff's 30 minutes.
+signoff runs as many benches at once as the machine has cores, and the model and agreement benches
+each started up to seven ngspice runs of their own inside that pool, so 12 to 21 ngspice processes
+shared 8 cores for most of the run. The same tree had taken 2684 s on another machine.
+
+Measured alone on this machine with ngspice's ``rusage`` (scratch copies of the signoff run decks at
+tt, commit 1831044), the cost was out of proportion in three places:
+
+- The comparator and phase generator benches forced a maximum step of 100 ps and 50 ps, so 6 clocks
+  took 69,000 and 138,000 time points (45 s and 57 s) for under 130 devices.
+- The first-integrator gain bench ran 80 clocks at reltol 1e-5 with the default charge tolerance,
+  which sets the step at every clock edge: 69,000 accepted and 28,000 rejected time points, 860 a
+  clock, 393 s. The model's gain and step block runs shared that setting.
+- A whole-modulator clock cost 0.72 s: 449 transistors, 122 of them the extracted first OTA (12 of
+  those shorted dummies), 114 accepted and 35 rejected time points a clock and 5.4 Newton iterations
+  a point, 74 % of the time in device evaluation. The iteration limit (itl4 of 20 and 50) changed
+  nothing, device bypass saved 19 % but changed the bitstream, and Gear steps doubled the cost.
+
+The block runs of the model, agreement and trim benches now run one after another, so no bench runs
+more than one ngspice process and signoff's job count bounds the load. The comparator and phase
+generator benches let the truncation error set the step at a tighter reltol, the gain bench and the
+model's gain and step runs keep reltol 1e-5 and loosen chgtol and trtol, the model measures both
+gain levels in one run, the agreement bench keeps one transistor record a corner, and the trim
+bench holds its run after the table and continues it at the chosen code instead of starting a
+second run. The old and new settings of each are in ``runs/timestep_blocks.csv``,
+``runs/timestep_gain.csv`` and ``runs/trim_run.csv``. The whole-modulator settings are left as they
+are, because every change tried there changed the bitstream. The model's time-outs of 40 minutes
+are back at signoff's default, and the overload row, the longest of the project's rows, comes first
+among them, because signoff starts the rows in their order.
+
+The first whole run after these changes (commit 213df3f, with the resonator) took 1936 s and
+11,796 core-seconds on this machine; the faults alone took 424 s, because signoff gives each of the
+four planted faults a quarter of the cores, so the model's four corners ran in two waves. After the
+trim bench's single run and the looser truncation tolerances, ``.ci/run`` on a clean clone of commit
+4d871df took 1671 s and 10,643 core-seconds (``runs/bench_times.csv``).
+
+Model records move with sub-microvolt parameters
+------------------------------------------------
+
+The model bench at tt read 86.05 dB SNDR and 89.19 dB SQNR with its gain and step block runs at
+reltol 1e-5, and 85.36 and 88.81 dB at reltol 1e-4 with trtol 15 (``signoff sim signoff/dsm.toml
+model --corner tt``, working tree after commit 1831044 with the resonator branch). The parameters
+moved by 0.05 dB of gain, 0.02 % of trim step and 0.64 uV of offset, and the calibration chose code
+31 in both. A single-bit loop's in-band quantization noise depends on its DC offset through its
+idle patterns, so one 131,072-clock record scatters by about +-0.5 dB with any such change. The
+figures of a record are therefore compared with the stretch row only as a whole, and each record
+names its run.
+
+Trim span redrawn by the resonator
+----------------------------------
+
+With the resonator branch, ``.ci/run`` on a clean clone of commit 213df3f read trim_span at 23.6 to
+27.3 mV over the eight samples, the fourth 0.9 mV over the row's 26.4 mV. Two things had moved. The
+kit draws each device's mismatch in netlist order, and the branch's devices come before the first
+OTA and the trim DAC, so the eight samples were a new set. The nominal span had also risen by about
+4 %, because the branch's right plate (48 fF through the T) is switched between VCMX and the summing
+node and samples the OTA's offset as Cs1 does, which the trim current's offset shares. The spread
+between samples left no room for either: a DC scratch deck (the model's phase-2 noise deck at its
+operating point, trim codes 0 and 63, 16 seeds) put it at 5.4 % one sigma, most of it in the first
+OTA's bias mirrors and the constant-gm core.
+
+The first OTA's bias mirrors are now four times the area, drawn as unit fingers so that each ratio
+is a count (XDN0 four units of W=1 L=4 against one for XMNB1 to XMNB4, XMPB0 and XMPB2 at W=4 L=4),
+and its tail diode XMNT0 is twice as wide at twice the current (XMPB1 two units, 2.5 uA more).
+bias_gen's core, its IB1 and IB2 mirrors, the VCMX replica and the trim force tail are four times the
+area too. The layout script draws the new sizes, and DRC and LVS pass. The same DC deck then gives
+3.5 %. The first attempt kept XMNB1 at W=1 against a single W=4 XDN0 and XMPB1 at one W=8 finger, and
+the tail fell from 114 to 89 uA at tt (a DC scratch deck of the bias chain), because the narrow
+device carries less current than its ratio. With unit fingers the tail is 117 uA. Seven samples at
+tt then read 23.3 to 27.1 mV, a mean of 24.8 mV (the eighth gave no value, from a bench edit made
+during the run), so the trim output mirror XMNO is now 0.968 of its force copy, which centres the
+span: ``signoff sim signoff/dsm.toml trim --corner tt --samples 8``
+on the working tree then read 22.2 to 25.9 mV.
+
+Boost step stopped at the hot corners
+-------------------------------------
+
+With the first OTA's bias mirrors enlarged, ``.ci/run`` on a clean clone of commit ad65ab0 gave no
+boost_ratio at ss_hot and ff_hot: ngspice stopped with a time step too small at 37.6 and 43.5 us,
+at a clock edge of the boosted amplifier, naming the branch of the source that forces the held
+amplifier's output. Nothing in the circuit moved there: a scratch copy that saved the held
+amplifier's cascode gates, common-mode control and output current (ff_hot) showed them flat, the
+current at -0.16 uA. The bench asked for an absolute current tolerance of 1e-15 A on a source that
+carries 0.16 uA. At 1e-14 A, a ten-millionth of that current, every corner converges, and at tt the
+ratio reads 1034 against 1030 and the plain gain 72.84 dB as before (``runs/timestep_blocks.csv``).
+The iteration limit (itl4 of 40) and Gear of order 2 did not help.
+
+SNDR stretch, attempt 1: resonator zeros
+----------------------------------------
+
+The plain (1 - z^-1)^2 loop sets the SQNR at -6 dBFS near 85 dB, under the 86 dB stretch row at any
+circuit noise. A crossed branch with g = 4.0e-4 moves the zeros to +-2.31 kHz. The model bench at the
+four corners (``signoff sim signoff/dsm.toml model --corner C``, working tree after commit 1831044
+with the resonator branch and the new block-run settings) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db
+     - sqnr_db (no circuit noise)
+     - thd_db at -3 dBFS
+     - white noise a clock
+   * - tt
+     - 85.36
+     - 88.81
+     - -91.70
+     - 99.3 uV
+   * - ss_cold
+     - 86.92
+     - 87.98
+     - -92.75
+     - 77.0 uV
+   * - ss_hot
+     - 85.15
+     - 88.61
+     - -92.78
+     - 108.6 uV
+   * - ff_hot
+     - 84.27
+     - 88.32
+     - -92.60
+     - 126.4 uV
+
+THD now meets its stretch row at every corner (-84.1 dB before), and the SQNR rose by 3 to 4 dB. The
+SNDR stretch is met at ss_cold only. At 125 C the sampled noise of the 2 pF capacitors alone is 89.7
+dB below a -6 dBFS sine, so with about 88.5 dB of SQNR the hot corners cannot pass about 86 dB, and
+the estimated circuit noise (12.6 uV in band at ff_hot) leaves about 84.5 dB.
+
+SNDR stretch, attempt 2: balanced reference gates
+-------------------------------------------------
+
+The phase-2 noise of the first integrator was broken down by device with ngspice's ``.noise`` on
+scratch copies of the model's noise block run at ff_hot (working tree after commit 1831044 with the
+resonator branch). Of 1.02e-8 V2, the first OTA's input pair gave 35 %, the summing switches 13 %,
+the boost amplifiers 11 %, the reference gates 17 % (PMOS 10 %, NMOS 6 %), the loads 10 % and the
+tail's bias diode 4 %. The tail's noise is common-mode and turned differential because the two
+reference paths differ: the REFP path through the gate's PMOS was 1011 Ohm and the REFN path through
+its NMOS 557 Ohm. Sampled OTA noise follows the noise bandwidth, not the transconductance, and the
+scratch runs bore that out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in the scratch copy
+     - Noise power at ff_hot
+     - At ss_hot
+     - Supply current
+   * - summing switches twice as wide
+     - +1.7 %
+     -
+     - 0
+   * - reference gates twice as wide
+     - -0.5 %
+     -
+     - 0
+   * - IB1 1.25, 1.5 and 2 times
+     - +1.2, +2.1 and +3.5 %
+     -
+     - +54, +104 and +191 uA
+   * - IB1 0.75 times
+     - -1.5 %
+     - -0.9 %
+     - -56 uA
+   * - reference gates' NMOS at W = 1.6 um instead of 4 um
+     - -6.1 %
+     - -5.0 %
+     - 0
+
+The reference gates' NMOS is now 1.6 um wide, so the REFN path sits at 570 to 1110 Ohm over the
+corners, near the REFP path, and costs no current. The step block run's settling error did not move
+(9.83e-5 at ff_hot, 8.88e-5 at ss_hot), and no switch change moved the flicker coefficient.
+The model bench on tree copies with and without the change (same commit) read 84.27 and 84.65 dB at
+ff_hot and 85.15 and 85.17 dB at ss_hot, one record each, within a record's scatter of about
++-0.5 dB. The CI run at commit 4d871df, with both attempts and the enlarged bias mirrors, read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db
+     - sqnr_db (no circuit noise)
+     - thd_db at -3 dBFS
+     - white noise a clock
+   * - tt
+     - 86.10
+     - 88.16
+     - -91.36
+     - 96.1 uV
+   * - ss_cold
+     - 86.25
+     - 88.17
+     - -92.48
+     - 75.0 uV
+   * - ss_hot
+     - 84.91
+     - 88.76
+     - -93.54
+     - 105.9 uV
+   * - ff_hot
+     - 84.79
+     - 87.93
+     - -92.56
+     - 122.6 uV
+
+The stretch row is therefore met at tt and ss_cold and missed by about 1.1 dB at the hot corners.
+What is left there is the first OTA's own noise in phase 2 (input pair, boost amplifiers and loads,
+about two thirds of that phase) and its flicker, which a redrawn first OTA or the chopped first
+stage of the specification's later work would have to lower, and the sampled noise of the 2 pF
+capacitors, which the specification fixes.

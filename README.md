@@ -6,7 +6,9 @@ with two delaying integrators and a clocked comparator, aimed at 80 dB SNDR in a
 (OSR 128) from -40 to 125 C and 1.71 to 1.89 V. The first integrator's OTA is a telescopic cascode
 whose four cascode gates are each driven by a lossless switched-capacitor integrator around a
 two-transistor amplifier, clocked by the modulator's own phases (Oversampled Gain-Boosting,
-Section 3). A 6-bit current trim at the first OTA's input-pair drains cancels the offset.
+Section 3). A 6-bit current trim at the first OTA's input-pair drains cancels the offset, and a
+small switched-capacitor branch from the second integrator back to the first moves the noise
+transfer function's zeros into the band (resonator zeros).
 
 ```
  INP,INN -1k-+                     +------------ BS (bit, held by SR latch)
@@ -17,12 +19,13 @@ Section 3). A 6-bit current trim at the first OTA's input-pair drains cancels th
       CAL ---+   TRIM -[trim_dac]          +-------- BIT, BITB <------+
  CLK -[phase_gen]- P1 P1D P2 P2D (and inverses), CLKC
  REFP,REFN - DAC1, DAC2;  [bias_gen] - every bias, VCM (output pin), VCMX
+ INT2 -[resonator branch, g = 4.0e-4, crossed]- SUM1, inside sc_int1
 ```
 
 ## Results
 
 Every figure below comes from `signoff run signoff/dsm.toml` and `signoff run signoff/ota1.toml`
-inside `.ci/run` on a clean clone at commit 85719b1, simulated in ngspice, Icarus and the stock
+inside `.ci/run` on a clean clone at commit 4d871df, simulated in ngspice, Icarus and the stock
 OpenROAD flow. Source says what the figure was simulated on. "Extracted OTA" is a bench that
 contains the first OTA, which then runs as the netlist that Magic extracts from
 `build/layout/ota1.gds` (devices and wiring capacitance), with every other block as its
@@ -35,30 +38,32 @@ the row names, and Where is the corner that gave it.
 
 | Row | Limit | Worst | Where | Range over all runs | Source |
 |---|---|---|---|---|---|
-| function_tt, ones-density error at -0.5, 0, +0.5 FS | at most 0.01 | 0.0039 | tt, 0 FS | 0 to 0.0039 | extracted OTA |
+| function_tt, ones-density error at -0.5, 0, +0.5 FS | at most 0.01 | 0 | tt | 0 | extracted OTA |
 | density, ones-density error at +-0.5 FS | at most 0.01 | 0.0039 | ss_cold, -0.5 FS | 0 to 0.0039 | extracted OTA |
-| int1_gain, first-integrator effective DC gain | at least 80 dB | 100.7 dB | ff_hot | 100.7 to 141.8 dB | extracted OTA |
-| int1_gain_sensor_low, the same with the sensor at VCM - 50 mV | at least 80 dB | 124.2 dB | ss_cold | 124.2 dB | extracted OTA |
-| ota1_pm_dm, first OTA differential phase margin | at least 60 deg | 66.2 deg | ss_cold, phase 1 load | 66.2 to 104.0 deg | extracted OTA |
-| ota1 (signoff/ota1.toml), the same row | at least 60 deg | 66.2 deg | ss_cold, phase 1 load | 66.2 to 104.0 deg | extracted OTA |
-| ota1_pm_cm, first OTA CMFB phase margin | at least 60 deg | 104.5 deg | tt, phase 2 load | 104.5 to 123.1 deg | extracted OTA |
-| boost_ratio, output resistance boosted over plain | at least 10 | 160 | ff_hot | 160 to 992 | extracted OTA |
-| boost_ring, boost settling past final value | at most 5 % | 0.56 % | ss_cold | 0.23 to 0.56 % | extracted OTA |
-| offset, after trim, 8 mismatch samples | at most 0.5 mV | 0.191 mV | tt, sample 5 | 0.006 to 0.191 mV | extracted OTA |
-| offset_pretrim, before trim, 8 mismatch samples | at most 12 mV | 2.03 mV | tt, sample 6 | 0.06 to 2.03 mV | extracted OTA |
-| trim_span, trim span at the input, 8 mismatch samples | 21.6 to 26.4 mV | 21.9 mV | tt, sample 4 | 21.9 to 25.6 mV | extracted OTA |
-| idd, supply current while converting | at most 400 uA | 228 uA | tt | 228 uA | extracted OTA |
+| int1_gain, first-integrator effective DC gain | at least 80 dB | 99.3 dB | ff_hot | 99.3 to 143.6 dB | extracted OTA |
+| int1_gain_sensor_low, the same with the sensor at VCM - 50 mV | at least 80 dB | 129.7 dB | ss_cold | 129.7 dB | extracted OTA |
+| ota1_pm_dm, first OTA differential phase margin | at least 60 deg | 66.3 deg | ss_cold, phase 1 load | 66.3 to 103.3 deg | extracted OTA |
+| ota1 (signoff/ota1.toml), the same row | at least 60 deg | 66.3 deg | ss_cold, phase 1 load | 66.3 to 103.3 deg | extracted OTA |
+| ota1_pm_cm, first OTA CMFB phase margin | at least 60 deg | 98.5 deg | tt, phase 2 load | 98.5 to 111.1 deg | extracted OTA |
+| boost_ratio, output resistance boosted over plain | at least 10 | 149 | ff_hot | 149 to 1034 | extracted OTA |
+| boost_ring, boost settling past final value | at most 5 % | 0.72 % | ff_hot | 0.29 to 0.72 % | extracted OTA |
+| offset, after trim, 8 mismatch samples | at most 0.5 mV | 0.203 mV | tt, sample 6 | 0.019 to 0.203 mV | extracted OTA |
+| offset_pretrim, before trim, 8 mismatch samples | at most 12 mV | 1.28 mV | tt, sample 2 | 0.33 to 1.28 mV | extracted OTA |
+| trim_span, trim span at the input, 8 mismatch samples | 21.6 to 26.4 mV | 25.9 mV | tt, sample 3 | 22.2 to 25.9 mV | extracted OTA |
+| resonator_g, resonator gain with its sign | 3.4e-4 to 4.5e-4 | 3.89e-4 | ff_hot | 3.89e-4 to 4.16e-4 | extracted OTA |
+| resonator_g_samples, the same on 8 mismatch samples | 3.4e-4 to 4.5e-4 | 3.98e-4 | tt, sample 7 | 3.98e-4 to 4.07e-4 | extracted OTA |
+| idd, supply current while converting | at most 400 uA | 236 uA | tt | 236 uA | extracted OTA |
 | overload, ones-density error at +0.5 FS after 64 clocks at -1.2 FS | at most 0.01 | 0 | ss_cold | 0 | extracted OTA |
 | ota2_pm_dm, second OTA differential phase margin | at least 60 deg | 80.1 deg | tt, phase 1 load | 80.1 to 87.6 deg | schematic |
 | ota2_pm_cm, second OTA CMFB phase margin | at least 60 deg | 86.5 deg | ss_cold, phase 1 load | 86.5 to 89.8 deg | schematic |
-| bias_start, bias start-up after the supply ramp | at most 50 us | 5.67 us | ss_cold, 1 ms ramp | 0.51 to 5.67 us | schematic |
-| decision, comparator with 1 mV at its input | at most 20 ns | 6.31 ns | ss_hot | 3.73 to 6.31 ns | schematic |
+| bias_start, bias start-up after the supply ramp | at most 50 us | 5.62 us | ss_cold, 1 ms ramp | 2.23 to 5.62 us | schematic |
+| decision, comparator with 1 mV at its input | at most 20 ns | 6.29 ns | ss_hot | 3.71 to 6.29 ns | schematic |
 | phase_gap, non-overlap of P1 and P2 | at least 4 ns | 10.5 ns | ff_hot | 10.5 to 23.9 ns | schematic |
-| phase_delay, P1D after P1 and P2D after P2 | at least 3 ns | 4.36 ns | ff_hot | 4.36 to 10.1 ns | schematic |
-| sndr, SNDR at -6 dBFS in 4 kHz, noise estimated | at least 80 dB | 82.8 dB | ff_hot | 82.8 to 83.9 dB | model |
-| sndr_stretch, the same, stretch | at least 86 dB | 82.8 dB, unmet | ff_hot | 82.8 to 83.9 dB | model |
-| thd_stretch, THD at -3 dBFS, stretch | at most -90 dB | -84.1 dB, unmet | tt | -84.6 to -84.1 dB | model |
-| agreement, model against transistors on ones-density at +-0.5 FS | at most 0.008 | 0.0039 | ss_cold | 0 to 0.0039 | model and extracted OTA |
+| phase_delay, P1D after P1 and P2D after P2 | at least 3 ns | 4.38 ns | ff_hot | 4.38 to 10.1 ns | schematic |
+| sndr, SNDR at -6 dBFS in 4 kHz, noise estimated | at least 80 dB | 84.8 dB | ff_hot | 84.8 to 86.3 dB | model |
+| sndr_stretch, the same, stretch | at least 86 dB | 84.8 dB, unmet at ss_hot and ff_hot | ff_hot | 84.8 to 86.3 dB | model |
+| thd_stretch, THD at -3 dBFS, stretch | at most -90 dB | -91.4 dB | tt | -93.5 to -91.4 dB | model |
+| agreement, model against transistors on ones-density | at most 0.008 | 0.0039 | ss_cold | 0 to 0.0039 | model and extracted OTA |
 | cal_bench, failed checks of the calibration bench | 0 | 0 | no corner | 0 | RTL and model |
 | cal_reset, outputs unknown after reset | 0 | 0 | no corner | 0 | RTL |
 | cal_clocks, clocks from reset to CAL_DONE | at most 2048 | 1984 | no corner | 1984 | RTL and model |
@@ -66,39 +71,52 @@ the row names, and Where is the corner that gave it.
 | cal_setup, worst setup slack, 5 % derate | at least 0 ns | 291.6 ns | slow Liberty | 291.6 ns | routed |
 | cal_hold, worst hold slack, 5 % derate | at least 0 ns | 0.186 ns | fast Liberty | 0.186 ns | routed |
 
-The rows int1_gain_sensor_low, decision, phase_gap, phase_delay, overload and trim_span are the
-project's own (`signoff/dsm.toml`), and the others are the specification's. trim_span holds the trim
-DAC to the architecture's span of 24 mV +-10 %. It is met, with little margin: the span still moves
-by about 6 % (one sigma) between mismatch samples, most of it from the first OTA's own bias mirrors,
-as `doc/failures.rst` and `signoff/pending` record. The stretch rows are printed and gate nothing. The ota1 configuration also passes the kit's KLayout DRC deck and Magic's rules
-with no error, and LVS matches `circuits/ota1.spice` (24797 um2). As signoff notes, the extraction
-takes device and wiring capacitance but not wire resistance, and the DRC run leaves out the density
-and antenna rules.
+The rows int1_gain_sensor_low, resonator_g, resonator_g_samples, decision, phase_gap,
+phase_delay, overload and trim_span are the project's own (`signoff/dsm.toml`), and the others are
+the specification's. trim_span holds the trim DAC to the architecture's span of 24 mV +-10 % on
+every mismatch sample. The stretch rows are printed and gate nothing: thd_stretch is met at every
+corner, and sndr_stretch at tt and ss_cold only (86.10 and 86.25 dB), as `signoff/pending` records.
+The model's SQNR, the same record without circuit noise, reads 88.2 dB at tt, 88.2 dB at ss_cold,
+88.8 dB at ss_hot and 87.9 dB at ff_hot. The ota1 configuration also passes the kit's KLayout DRC deck and
+Magic's rules with no error, and LVS matches `circuits/ota1.spice` (25133 um2). As signoff notes,
+the extraction takes device and wiring capacitance but not wire resistance, and the DRC run leaves
+out the density and antenna rules.
 
 The run plants a crossed sampling capacitor in a boost integrator
 (`tests/faults/boost_plates_crossed.patch`, in the schematic and in the layout script), which drops
 boost_ratio to about 1, and `signoff/ota1.toml` plants crossed boost-integrator gates in the layout
-script alone, which LVS catches. Two more planted cases are run: both sampling capacitors of the
+script alone, which LVS catches. Three more planted cases are run: both sampling capacitors of the
 first integrator drawn at a tenth of their area (`tests/faults/sampling_capacitor_tenth.patch`),
-which takes the model's SNDR to 64.5 to 65.2 dB over the four corners, and the calibration's
-decision reversed (`tests/faults/cal_decision_inverted.patch`), which fails 38 checks of the
-calibration bench. A
-further planted case, the boost integrator's phases exchanged, only drops boost_ratio to 219 at tt
-(985 clean) and is not caught by the specification's limit of 10, so it is listed in
-`signoff/pending` rather than run.
+which takes the model's SNDR to 69.5 to 70.6 dB over the four corners, the resonator branch wired
+uncrossed (`tests/faults/resonator_uncrossed.patch`), which turns g negative (-4.13e-4 to -3.88e-4), and the
+calibration's decision reversed (`tests/faults/cal_decision_inverted.patch`), which fails
+76 checks of the calibration bench. A further planted case, the boost integrator's phases
+exchanged, only drops boost_ratio to 219 at tt (985 clean) and is not caught by the specification's
+limit of 10, so it is listed in `signoff/pending` rather than run.
 
 ### Run times
 
-`runs/bench_times.csv` holds each bench's run times in the CI run at commit 85719b1 on 8 cores,
-written from its folder by `runs/bench_times.tcl`. The whole `.ci/run` took 2684 s, well over CI's
-30-minute aim, and its spec check of `signoff/dsm.toml` took 2220 s. The model bench takes 495 s a
-corner (median) and the agreement bench 555 s, each running up to seven ngspice runs at once; the
-first-integrator gain bench takes 544 s, the trim bench 556 s a sample and the density bench 296 s
-a run. The planted faults add 441 s, most of it the model at four corners. The extracted first OTA
-raises the time of every bench that holds it: scratch copies of the CI runs, with ngspice's
-`rusage`, took 600 s for int1_gain at tt extracted against 354 s with the schematic OTA, because
-the extraction gives one device for each drawn unit (122 MOS devices against 66 in the flattened
-schematic) and about 1.7 times the device-evaluation time at each time point.
+`runs/bench_times.csv` holds each bench's run times and CPU in the CI run at commit 4d871df on 8
+cores, written from its folder by `runs/bench_times.tcl` and from the processes that
+`runs/cpu_sampler.tcl` read once a second beside it. The whole `.ci/run` took 1671 s and 10,643
+core-seconds of CPU (user plus system of every process, from `time`), against the aim of 1800 s and
+12,000 core-seconds: its check of `signoff/dsm.toml` took 1255 s for the rows and 397 s for the
+planted faults. By CPU the largest benches are the density bench (2491 s over nine runs), the trim
+bench (2301 s over eight samples), the agreement bench (1324 s), the first-integrator gain bench
+(965 s) and the model (802 s), and the planted faults add 1258 s, most of it the model at four
+corners. A whole-modulator clock costs about 0.8 s of CPU with eight runs on the machine. The
+extracted first OTA has 122 MOS devices against 66 in the flattened schematic, and scratch runs of
+the gain bench at commit 85719b1 took about 1.7 times as long with it as with the schematic.
+
+Every bench runs at most one simulator process, and the model, agreement and trim benches run their
+block runs one after another, so signoff's job count bounds the load on the machine. The
+comparator and phase generator benches let the truncation error set the step at a tighter
+tolerance instead of a 100 ps or 50 ps maximum step, the gain runs keep reltol 1e-5 with looser
+truncation tolerances, and the trim bench holds its run after the table and continues it at the
+chosen code instead of starting a second run. Each changed setting was run with the old and the new
+one and recorded in `runs/timestep_blocks.csv`, `runs/timestep_gain.csv` and `runs/trim_run.csv`.
+The whole-modulator benches keep their settings, because every change tried there changed the
+bitstream.
 
 ## Using the IP
 
@@ -169,47 +187,84 @@ crossed (`tests/faults/layout_boost_gates_crossed.patch`), is caught by LVS.
 decides on the second integrator's output, and both integrators take their charge with the DAC set
 by that bit. The first integrator conserves charge at its summing node with an effective gain that
 falls with the square of its output level, transfers only part of its charge where the settling is
-incomplete, and clips at its swing. The trim code moves the input-referred offset by the measured
-step. Noise enters at the input as a seeded white sequence and a flicker sequence (first-order
-sections every half decade from 1 Hz).
+incomplete, and clips at its swing. It also loses g times the second integrator's output held when
+phase 1 starts, the charge of the resonator branch. The trim code moves the input-referred offset
+by the measured step. Noise enters at the input as a seeded white sequence and a flicker sequence
+(first-order sections every half decade from 1 Hz).
 
 `benches/model.tcl` is one command bench. At the corner that signoff gives it, it runs five block
-runs in parallel on the same netlists as the other benches, the first OTA extracted, each fed by
-bias_gen and trim_dac:
+runs one after another on the same netlists as the other benches, the first OTA extracted, each fed
+by bias_gen and trim_dac:
 
 | Block run | Gives |
 |---|---|
-| two first integrators held at +-0.16 and +-0.32 V per side, 16 clocks | effective gain at both levels |
+| two first integrators held at +-0.16 V per side, then at +-0.32 V, 16 clocks each | effective gain at both levels |
 | one first integrator at trim codes 0 and 63, then a 1.2 V input step | offset against code, the charge ratio b1, settling error |
+| one first integrator whose second-integrator inputs step to +0.4 V and then -0.4 V differential, 8 clocks each | the resonator gain g with its sign |
 | .noise of the first integrator with each phase held | kT/C of phase 1, OTA and switch noise of phase 2, flicker from 10 Hz to 1 kHz |
 | .ac of the second OTA on its phase 2 load | the second integrator's gain |
+
+The swing limits (0.7 V differential for the first integrator, 0.8 V for the second) are not
+measured: they are the architecture's budget, and the parameter file says so.
 
 ngspice has no periodic noise analysis, so the sampled noise is an estimate: the noise integrated
 across both sampling capacitors in each phase held static, phase 2 above 100 kHz with its white
 floor below, is what each phase leaves on them. The bench writes `model.par` in its run folder,
 runs the calibration logic and the model in Icarus, and measures three records of 131,072 clocks
 with `meas/sndr.tcl`: a 1023 Hz tone at -6 dBFS (`sndr_db`), the same without circuit noise
-(`sqnr_db`), and -3 dBFS (`thd_db`). The CI run at commit 85719b1 gave:
+(`sqnr_db`), and -3 dBFS (`thd_db`). The CI run at commit 4d871df gave:
 
-| Corner | sndr_db | sqnr_db | thd_db | int1 gain, 0.16 / 0.32 V per side | b1 | trim LSB | white noise a clock | flicker K |
-|---|---|---|---|---|---|---|---|---|
-| tt | 83.87 | 84.96 | -84.11 | 129.1 / 120.8 dB | 0.2499 | 0.387 mV | 99.5 uV | 3.6e-12 V2 |
-| ss_cold | 83.56 | 84.17 | -84.16 | 141.8 / 135.2 dB | 0.2499 | 0.404 mV | 77.1 uV | 2.8e-12 V2 |
-| ss_hot | 83.18 | 84.04 | -84.57 | 122.9 / 109.1 dB | 0.2499 | 0.398 mV | 108.8 uV | 5.0e-12 V2 |
-| ff_hot | 82.75 | 85.11 | -84.49 | 113.1 / 100.2 dB | 0.2498 | 0.364 mV | 126.6 uV | 6.7e-12 V2 |
+| Corner | sndr_db | sqnr_db | thd_db | int1 gain, 0.16 / 0.32 V per side | b1 | g | trim LSB | white noise a clock | flicker K |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 86.10 | 88.16 | -91.36 | 130.3 / 124.1 dB | 0.2499 | 4.03e-4 | 0.372 mV | 96.1 uV | 3.7e-12 V2 |
+| ss_cold | 86.25 | 88.17 | -92.48 | 137.8 / 143.8 dB | 0.2499 | 4.16e-4 | 0.376 mV | 75.0 uV | 2.8e-12 V2 |
+| ss_hot | 84.91 | 88.76 | -93.54 | 117.1 / 103.4 dB | 0.2498 | 4.16e-4 | 0.357 mV | 105.9 uV | 5.4e-12 V2 |
+| ff_hot | 84.79 | 87.93 | -92.56 | 112.1 / 99.3 dB | 0.2498 | 3.89e-4 | 0.366 mV | 122.6 uV | 6.6e-12 V2 |
 
-Spread over the Nyquist band, the white noise puts 6.8 uV (ss_cold) to 11.2 uV (ff_hot) in the
-4 kHz band, and the flicker 3.8 to 5.9 uV from the record's lowest bin to 4 kHz, against the
-architecture's 13 uV of circuit noise. The loop's own quantization noise sets the SNDR near 84.5 dB, so the 86 dB stretch row is out of
-reach with plain (1 - z^-1)^2 zeros, as the design review found. With ideal integrators and no
-noise the model reads a THD of -85.5 dB at -3 dBFS, a third harmonic that the single-bit loop makes
-itself, so the -90 dB stretch row is out of reach for this loop too. Both are listed in
-`signoff/pending`.
+The resonator raised the SQNR from 84.0 to 85.1 dB (CI run at 85719b1, plain zeros) to 87.9 to
+88.8 dB, and the THD from -84.1 dB to -91.4 dB or better, which meets its stretch row at every
+corner. The SNDR meets the 86 dB stretch row at tt and ss_cold. At 125 C the sampled noise of the
+2 pF capacitors alone is 89.7 dB below a -6 dBFS sine, so with about 88 dB of SQNR the hot corners
+cannot pass about 86 dB, and the estimated circuit noise leaves them near 85 dB. One record's SNDR
+also moves by up to about 0.7 dB with sub-microvolt changes of the offset, which alter the loop's
+idle patterns (`doc/failures.rst`).
 
-`benches/agreement.tcl` runs the density bench's own deck at +-0.5 of full scale on transistors,
-reads both integrators' states at the first counted clock, and starts the model there on the same
-input for the 256 counted clocks. The model runs without noise, because ngspice's devices are
-silent in a transient.
+`benches/agreement.tcl` runs the density bench's own deck on transistors, reads both integrators'
+states at the first counted clock, and starts the model there on the same input for the 256 counted
+clocks. It takes one record a corner, +0.5 of full scale at tt and ff_hot and -0.5 at ss_cold and
+ss_hot, because the density bench already holds both signs at every corner on transistors. The
+model runs without noise, because ngspice's devices are silent in a transient.
+
+## Resonator
+
+A branch from the second integrator back to the first moves the two zeros of the noise transfer
+function from DC to +-f0 = fclk sqrt(g a2)/(2 pi) inside the band. With g = 4.0e-4 the notch sits at
+2.31 kHz, the in-band optimum fb/sqrt(3). The ideal loop's SQNR at -6 dBFS rises from 84.7 to
+87.5 dB and its THD at -3 dBFS falls from -85.5 to -92.4 dB (the model with its default, ideal
+parameters and no noise, 131,072 clocks, `vvp` on `benches/model_tb.sv` with g at 0 and 4.0e-4).
+
+Each side of the branch (`circuits/sc_int1.spice`, devices XG*) samples the opposite output of the
+second integrator in phase 1 and delivers its charge into the first integrator's summing node in
+phase 2, through a T of equal 51.6 fF MIM units: one in series from the sampled plate, one in series
+to the summing node and fourteen from the middle node to VSS, so g = Cu/(16 Ci1). All sixteen units
+are the same drawing, so g follows Ci1 over the capacitor corners to within the edge effect of a
+unit, and the middle node is reset to VCMX in phase 1 with the right plate. The branch is crossed
+(INT2N into SUM1P) so that it subtracts g times V2. Built like the input branch, from INT2P into
+SUM1P, it would add it, and that loop loses about 4 dB while every DC row still passes.
+
+`benches/resonator.tcl` measures g with its sign on transistors at each corner (row
+`resonator_g`, 3.4e-4 to 4.5e-4, the window in which THD at -3 dBFS stays under -90 dB), and the trim
+bench measures it again on each mismatch sample (row `resonator_g_samples`) before its offset
+windows, whose estimate adds g/b1 times the mean of the recorded second-integrator output. The
+planted case `tests/faults/resonator_uncrossed.patch` wires the branch uncrossed and is caught by
+`resonator_g`. In the CI run at commit 4d871df g reads 4.03e-4 at tt, 4.16e-4 at ss_cold and
+ss_hot (high passives) and 3.89e-4 at ff_hot (low passives), 3.98e-4 to 4.07e-4 over the eight
+mismatch samples, and -4.13e-4 to -3.88e-4 with the planted case.
+
+The branch's right plate, 48 fF through the T, is switched between VCMX and the summing node as
+Cs1 is, so it also samples the first OTA's offset, and the trim current's with it: the trim span at
+the input rose by about 4 %. The trim DAC's output mirror is now 0.968 of its force copy, which
+centres the span again (`doc/failures.rst`).
 
 ## Calibration logic
 
@@ -268,7 +323,7 @@ of the crossing runs (`runs/crossings.csv`):
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE |
-| benches/ | ngspice decks, and the command benches: trim, model, agreement and calibration (with their testbenches) |
+| benches/ | ngspice decks, and the command benches: trim, resonator, model, agreement and calibration (with their testbenches) |
 | meas/ | density, offset, overload and SNDR measurements (Tcl) |
 | model/ | the real-number model of the modulator (SystemVerilog) |
 | rtl/ | the calibration logic (SystemVerilog) |
@@ -278,4 +333,4 @@ of the crossing runs (`runs/crossings.csv`):
 | tests/ | measurement tests, their synthetic records (tests/cases, written by make_cases.tcl) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | doc/ | the datasheet, its plots and their script, design review, design failures and the layout picture |
-| runs/ | bench run times (written by bench_times.tcl from a signoff run's folder), the crossing record, the time-step check, and the density sweep, boost step, model spectrum and transistor calibration records with their scripts |
+| runs/ | bench run times and CPU (written by bench_times.tcl from a signoff run's folder and the record of cpu_sampler.tcl), the crossing record, the time-step and tolerance comparisons (timestep_check.csv, timestep_blocks.csv, timestep_gain.csv), the trim bench's one-run comparison (trim_run.csv), and the density sweep, boost step, model spectrum and transistor calibration records with their scripts |
