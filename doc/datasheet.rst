@@ -322,8 +322,9 @@ Spectrum
 
 The model's bitstream at -6 dBFS at tt over 131072 clocks, with noise estimated from .noise with
 flicker plus kT/C (``runs/model_spectrum_tt.csv``, written by ``runs/model_spectrum.tcl`` from the
-model bench's record). Every bin in the 4 kHz band is drawn, and above the band the bins are
-averaged in power over groups of 1/100 decade.
+model bench's record of the CI run at commit 4d871df, with the resonator). Every bin in the 4 kHz
+band is drawn, and above the band the bins are averaged in power over groups of 1/100 decade. The
+noise shaping's notch at 2.31 kHz lies under the circuit noise, which the model adds at the input.
 
 Gain boosting
 ~~~~~~~~~~~~~
@@ -345,13 +346,9 @@ Crossings
 Outside CI, each block's shortest bench also ran at the crossings that the operating ranges allow:
 ff at 1.71 V and 125 C, ff at 1.89 V and -40 C, ss at 1.71 V with low passives at -40 C and 125 C,
 ff at 1.89 V with high passives at -40 C and 125 C, and tt with high and with low passives
-(``make crossings``, recorded in ``runs/crossings.csv`` at commit bd4c22a, and the two density runs
-at ff_cold_high again at d11c7cd). Every run met every row that it judged, on the extracted first
-OTA where the bench contains it. These runs came before the trim reference and the bias core were
-resized at commit 85719b1, so their trim figures are those of the earlier trim DAC, whose span of
-up to 28.3 mV would miss the trim_span row. After the change the trim bench read spans of 22.9 and
-25.0 mV at ss_cold and 21.6 and 22.8 mV at ff_hot (two samples each, ``signoff sim`` on the same
-circuits), one ff_hot sample 0.006 mV under the row's 21.6 mV.
+(``make crossings``, recorded in ``runs/crossings.csv`` at commit 9c3b458, the design with the
+resonator; the record of the earlier design at bd4c22a stays in the same file). Every run met every
+row that it judged, on the extracted first OTA where the bench contains it.
 
 .. list-table::
    :header-rows: 1
@@ -360,10 +357,10 @@ circuits), one ff_hot sample 0.006 mV under the row's 21.6 mV.
    * - Crossing group
      - Worst figures
    * - ``ota1``: ota1_stb, boost_step and int1_gain at the eight crossings
-     - int1_gain 92.6 dB (ff at 1.71 V, 125 C), ota1_pm_dm 64.9 deg, ota1_pm_cm 103.0 deg,
-       boost_ratio 83, boost_ring 0.78 %
+     - int1_gain 94.1 dB (ff at 1.71 V, 125 C), ota1_pm_dm 65.1 deg, ota1_pm_cm 96.4 deg,
+       boost_ratio 92, boost_ring 1.14 %
    * - ``int1_gain_cm``: int1_gain at ss_cold and ff_hot, sensor at VCM +-50 mV
-     - 87.3 dB (ff_hot, VCM - 50 mV)
+     - 86.3 dB (ff_hot, VCM - 50 mV)
    * - ``density``: +-0.5 FS at the eight crossings
      - ones-density error 0.0039
    * - ``common_mode``: density at ss_cold, sensor at VCM +-50 mV, reference common mode 0.85 and
@@ -371,9 +368,10 @@ circuits), one ff_hot sample 0.006 mV under the row's 21.6 mV.
      - ones-density error 0.0039
    * - ``calibration_change``: CAL high for 64 clocks, then density at ss_cold
      - ones-density error 0
-   * - ``blocks``: bias_start, ota2_stb, comparator and phase_gen at the eight crossings
-     - ota2_pm_dm 78.6 deg, ota2_pm_cm 86.2 deg, bias_start 11.0 us, decision 5.2 ns, phase_gap
-       9.6 ns, phase_delay 4.1 ns, BS 27.5 ns after CLK
+   * - ``blocks``: bias_start, ota2_stb, comparator, phase_gen and resonator at the eight crossings
+     - ota2_pm_dm 78.6 deg, ota2_pm_cm 86.3 deg, bias_start 6.6 us, decision 5.2 ns, phase_gap
+       9.6 ns, phase_delay 4.1 ns, BS 27.5 ns after CLK, g 3.89e-4 to 4.16e-4
    * - ``trim`` and ``trim_cm``: two mismatch samples at ss_cold and ff_hot, codes 0 and 63,
        sensor at VCM +-50 mV
-     - offset after trim 0.374 mV, span 23.3 to 28.3 mV, LSB 0.369 to 0.449 mV
+     - offset after trim 0.172 mV, span 22.2 to 23.3 mV, LSB 0.353 to 0.370 mV, MSB-step DNL
+       -0.43 to +0.11 LSB, g 3.91e-4 to 4.34e-4

@@ -276,10 +276,13 @@ magnitude, releases CAL and asserts CAL_DONE at clock 1984, and asserts CAL_RANG
 A rejected MSB trial stands in for code 0's window with its magnitude over 64, since the sum falls
 by the same step at every code.
 
-`benches/cal_bench.tcl` runs the logic around the model in Icarus: 22 offsets across and beyond
-the trim span at both signs, trim steps of 0.343 to 0.419 mV, and a start-up whose bits are wrong
-for 60 clocks, each checked for its residual offset against the specification's 0.5 mV, CAL_RANGE
-and the clock count; then a reset test that drives every input unknown, floating and toggling in
+`benches/cal_bench.tcl` runs the logic around the model in Icarus, with the resonator at its
+nominal g: 22 offsets across and beyond the trim span at both signs, trim steps of 0.343 to
+0.419 mV, a start-up whose bits are wrong for 60 clocks, and 20 cases with an MSB-step DNL of +0.5
+or -0.5 LSB, most within an LSB of the mid-code offset, where that step decides the code. Each is
+checked for its residual offset against the specification's 0.5 mV, CAL_RANGE and the clock count
+(the worst residual of the DNL cases is 0.297 mV in the CI run at commit 4d871df). Then a reset
+test that drives every input unknown, floating and toggling in
 reset and counts unknown outputs after it. `flow/cal.tcl` takes the logic through Yosys and the
 stock OpenROAD flow for sky130_fd_sc_hd to a routed block (571 cells, 5902 um2), and times it with
 the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty, each loaded alone, with a
@@ -296,27 +299,23 @@ and the reference common mode at 0.85 V and 0.95 V in the density bench at ss_co
 calibration to conversion, and the trim bench with two mismatch samples at ss_cold and ff_hot, with
 the trim codes 0 and 63 and with the sensor common mode moved. `crossings/run.tcl` appends every
 figure and signoff's verdict of each row to `runs/crossings.csv` with its commit and command,
-failures too. These runs are outside CI (about six core-hours).
+failures too. These runs are outside CI (about six core-hours at bd4c22a).
 
-Every crossing run at commit bd4c22a met every row that it judged then, on the extracted OTA where
-the bench holds the first OTA and on the schematic in the blocks group, except that both density
-runs at ff_cold_high ran past signoff's time-out beside other runs; made again at commit d11c7cd,
-which only doubles the crossing configuration's time-outs, they met it too. The trim_span row came
-after these runs, and their spans of up to 28.3 mV would miss it. The trim reference and the bias
-core were then resized (commit 85719b1), and the trim bench with two samples read spans of 22.9 and
-25.0 mV at ss_cold and 21.6 and 22.8 mV at ff_hot (`signoff sim` on the same circuits), one ff_hot
-sample 0.006 mV under the row's 21.6 mV. The crossing groups were not run again. The worst figures
-of the crossing runs (`runs/crossings.csv`):
+The crossings ran at commit bd4c22a and again at commit 9c3b458, the design with the resonator
+and the redrawn bias mirrors; `runs/crossings.csv` keeps both records. At 9c3b458 every crossing
+run met every row that it judged, on the extracted first OTA where the bench holds it and on the
+schematic in the blocks group (`make crossings`; the last three groups ran again with the same
+commands after the machine restarted during the first run). The worst figures of that record:
 
-| Crossing group | Worst figures |
+| Crossing group | Worst figures at 9c3b458 |
 |---|---|
-| ota1: ota1_stb, boost_step, int1_gain at the eight corners | int1_gain 92.6 dB (ff_hot_low), 95.9 dB with the sensor at VCM - 50 mV (ss_hot_lowrc); ota1_pm_dm 64.9 deg (ss_cold_lowrc); ota1_pm_cm 103.0 deg; boost_ratio 83 (ff_hot_low); boost_ring 0.78 % |
-| int1_gain_cm: int1_gain at ss_cold and ff_hot, sensor at VCM +-50 mV | 87.3 dB (ff_hot, VCM - 50 mV) |
+| ota1: ota1_stb, boost_step, int1_gain at the eight corners | int1_gain 94.1 dB (ff_hot_low), 96.8 dB with the sensor at VCM - 50 mV (ff_hot_highrc); ota1_pm_dm 65.1 deg (ss_cold_lowrc); ota1_pm_cm 96.4 deg; boost_ratio 92 (ff_hot_low); boost_ring 1.14 % |
+| int1_gain_cm: int1_gain at ss_cold and ff_hot, sensor at VCM +-50 mV | 86.3 dB (ff_hot, VCM - 50 mV) |
 | density: +-0.5 FS at the eight corners | ones-density error 0.0039 |
 | common_mode: density at ss_cold, sensor at VCM +-50 mV, reference common mode 0.85 and 0.95 V | ones-density error 0.0039 |
 | calibration_change: CAL high for 64 clocks, then density at ss_cold | ones-density error 0 |
-| blocks: bias_start, ota2_stb, comparator, phase_gen at the eight corners | ota2_pm_dm 78.6 deg, ota2_pm_cm 86.2 deg, bias_start 11.0 us (ff_cold_highrc, 1 us ramp), decision 5.2 ns, phase_gap 9.6 ns, phase_delay 4.1 ns, BS 27.5 ns after CLK |
-| trim and trim_cm: two mismatch samples at ss_cold and ff_hot, codes 0 and 63, sensor at VCM +-50 mV | offset after trim 0.374 mV; span 23.3 to 28.3 mV; LSB 0.369 to 0.449 mV; MSB-step DNL -0.33 to +0.28 LSB; offset +11.9 to +13.3 mV at code 0 and -10.8 to -14.8 mV at code 63 |
+| blocks: bias_start, ota2_stb, comparator, phase_gen, resonator at the eight corners | ota2_pm_dm 78.6 deg, ota2_pm_cm 86.3 deg, bias_start 6.6 us (ss_cold_lowrc, 1 ms ramp), decision 5.2 ns, phase_gap 9.6 ns, phase_delay 4.1 ns, BS 27.5 ns after CLK, g 3.89e-4 to 4.16e-4 |
+| trim and trim_cm: two mismatch samples at ss_cold and ff_hot, codes 0 and 63, sensor at VCM +-50 mV | offset after trim 0.172 mV; span 22.2 to 23.3 mV; LSB 0.353 to 0.370 mV; MSB-step DNL -0.43 to +0.11 LSB; g 3.91e-4 to 4.34e-4; offset +9.8 to +13.5 mV at code 0 and -9.5 to -12.6 mV at code 63 |
 
 ## Files
 
