@@ -2,6 +2,7 @@
 
 set root [pwd]
 source [file join $root meas offset.tcl]
+source [file join $root benches model_blocks.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists ::env($name)]} {
@@ -25,7 +26,7 @@ set release [expr {$start + 0.25 * $period}]
 set bits 6
 set settle 16
 set count 64
-set analog_columns {v(clk) v(bs) v(xdut.int1p) v(xdut.int1n)}
+set analog_columns {v(clk) v(bs) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)}
 set logic_nodes {clk_d rst_n_d bs_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d cal_done_d cal_range_d}
 
 # Read one integer localparam of the logic
@@ -136,6 +137,16 @@ quit
 .endc
 .end"
 close $channel
+
+# Resonator gain at this corner from its own block run, for the offset estimate
+if {[catch {
+    blocks::resonator_deck [file join $directory resonator.sp]
+    set resonator [blocks::resonator_gain [blocks::run resonator]]
+} message]} {
+    puts stderr "cal_transistor: resonator block run: $message"
+    exit 1
+}
+puts [format "cal_transistor: resonator gain g %.4e" $resonator]
 
 # Run the deck
 puts "cal_transistor: running $deck"
@@ -346,7 +357,7 @@ if {[catch {
     # Clock 0 of the table is the first edge after CAL_DONE, and the first clocks are left for
     # the input multiplexer and trim currents to settle after CAL falls.
     set table [read_analog_from $analog_record $analog_columns $done]
-    set offset [offset::window $table $vdd $settle $count $analog_columns]
+    set offset [offset::window $table $vdd $settle $count $analog_columns $resonator]
 } message]} {
     puts stderr "cal_transistor: $message"
     exit 1
