@@ -196,9 +196,11 @@ integrator. BS during calibration carries the offset measurement, so discard it 
 rises.
 
 The logic was also run in ngspice's d_cosim beside the whole modulator on transistors at tt, the
-first OTA extracted (``make cal-transistor``, ``runs/cal_transistor.csv`` at commit ef21a34, before
-the trim reference change). It chose code 31 with CAL_DONE at clock 1984, and the offset read at
-that code was +0.244 mV. The trim bench's search on the same netlist also picks code 31.
+first OTA extracted (``make cal-transistor``, ``runs/cal_transistor.csv`` at commit f0588e4, the
+design with the resonator, its term added to the offset estimate with g = 4.03e-4 from the bench's
+own block run). It chose code 31 with CAL_DONE at clock 1984, and the offset read over 64 clocks at
+that code was +0.200 mV. The trim bench's search on the same netlist also picks code 31, where its
+24-clock window reads a residual of 0.160 mV.
 
 CAL_RANGE is asserted when the search ends at code 0 or code 63. The trim spans about +-12 mV at
 the input, so CAL_RANGE means that the offset may lie outside that span and the residual offset may
@@ -310,9 +312,9 @@ Ones-density against DC input
 
 The whole modulator on transistors (first OTA extracted) at tt, from power-up, with the DC input
 stepped in after 64 clocks at zero and the ones counted over 256 clocks after 32 settling clocks.
-From -0.9 to +0.9 of full scale every point lies within 0.0047 of the ideal density (1.2 counts in
-256), the largest at +0.9. The points are in ``runs/density_sweep.csv``, written by
-``make density-sweep`` at commit f284047.
+From -0.9 to +0.9 of full scale every point lies within 0.0032 of the ideal density (0.8 counts in
+256), the largest at -0.1. The points are in ``runs/density_sweep.csv``, written by
+``make density-sweep`` at commit f0588e4, the design with the resonator.
 
 Spectrum
 ~~~~~~~~
@@ -334,11 +336,12 @@ Gain boosting
 
 The extracted first OTA at tt with its outputs forced and stepped by 100 mV on each side. The
 upper plot compares the output current of the boosted OTA with that of the same OTA with its boost
-integrators held (the plain cascode). The step moves the plain cascode's current by 24 nA, while
-the boosted current is back within 0.1 nA of its value before the step three clocks later. The
-boosted output resistance is 985 times the plain cascode's, whose own gain is 73.0 dB. The lower plot shows each boost loop's cascode gate at the end of every clock,
-settling with 0.65 % excursion past its final value (``runs/boost_step_tt.csv``, written by
-``runs/boost_step.tcl`` at commit 5f48a5a).
+integrators held (the plain cascode). The step moves the plain cascode's current by 25 nA, while
+the boosted current is back within 0.1 nA of its value before the step two clocks later. The
+boosted output resistance is 1034 times the plain cascode's, whose own gain is 72.8 dB. The lower
+plot shows each boost loop's cascode gate at the end of every clock, settling with 0.56 % excursion
+past its final value (``runs/boost_step_tt.csv``, written by ``runs/boost_step.tcl`` at commit
+f0588e4).
 
 Crossings
 ~~~~~~~~~

@@ -91,8 +91,8 @@ which takes the model's SNDR to 69.5 to 70.6 dB over the four corners, the reson
 uncrossed (`tests/faults/resonator_uncrossed.patch`), which turns g negative (-4.13e-4 to -3.88e-4), and the
 calibration's decision reversed (`tests/faults/cal_decision_inverted.patch`), which fails
 76 checks of the calibration bench. A further planted case, the boost integrator's phases
-exchanged, only drops boost_ratio to 219 at tt (985 clean) and is not caught by the specification's
-limit of 10, so it is listed in `signoff/pending` rather than run.
+exchanged, only drops boost_ratio to 219.6 at tt (1034 clean, both at commit f0588e4) and is not
+caught by the specification's limit of 10, so it is listed in `signoff/pending` rather than run.
 
 ### Run times
 
