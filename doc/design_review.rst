@@ -257,8 +257,9 @@ runs of the model's equations before the change was built.
        step, the gain runs loosen the truncation tolerances at the same Newton tolerance, the model
        measures both gain levels in one run, the trim bench continues its table's run at the chosen
        code, and the agreement bench keeps one transistor record a corner.
-     - The CPU time of ``.ci/run`` (10,643 core-seconds in 1671 s at commit 4d871df) and
-       ``runs/bench_times.csv``; the old and new settings of each changed bench in
+     - The CPU time of ``.ci/run`` (10,643 core-seconds in 1671 s at commit 4d871df on 8 cores,
+       10,441 in 5357 s at commit ecebb26 on 2) and ``runs/bench_times.csv`` and
+       ``runs/bench_times_2cores.csv``; the old and new settings of each changed bench in
        ``runs/timestep_gain.csv``, ``runs/timestep_blocks.csv`` and ``runs/trim_run.csv``.
    * - C2
      - Wired like the input branch, from INT2P to SUM1P, the branch adds g times V2. With +3.5e-4

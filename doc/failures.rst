@@ -404,7 +404,9 @@ The first whole run after these changes (commit 213df3f, with the resonator) too
 11,796 core-seconds on this machine; the faults alone took 424 s, because signoff gives each of the
 four planted faults a quarter of the cores, so the model's four corners ran in two waves. After the
 trim bench's single run and the looser truncation tolerances, ``.ci/run`` on a clean clone of commit
-4d871df took 1671 s and 10,643 core-seconds (``runs/bench_times.csv``).
+4d871df took 1671 s and 10,643 core-seconds (``runs/bench_times.csv``). Held to two cores with
+``taskset -c 0,1``, ``.ci/run`` on a clean clone of commit ecebb26 took 5357 s and 10,441
+core-seconds and passed (``runs/bench_times_2cores.csv``), within CI's cut of 120 minutes.
 
 Model records move with sub-microvolt parameters
 ------------------------------------------------

@@ -108,6 +108,12 @@ corners. A whole-modulator clock costs about 0.8 s of CPU with eight runs on the
 extracted first OTA has 122 MOS devices against 66 in the flattened schematic, and scratch runs of
 the gain bench at commit 85719b1 took about 1.7 times as long with it as with the schematic.
 
+The same `.ci/run` on a clean clone of commit ecebb26, held to two cores of this machine with
+`taskset -c 0,1` (signoff then runs two benches at a time) and nothing else running, took 5357 s
+and 10,441 core-seconds and ended in SIGNOFF PASS for both configurations, within CI's cut of
+120 minutes; its bench times are in `runs/bench_times_2cores.csv`, written by the same script. Its
+longest single run, an agreement run at ff_hot, took 383 s (348 s the longest in the 8-core run).
+
 Every bench runs at most one simulator process, and the model, agreement and trim benches run their
 block runs one after another, so signoff's job count bounds the load on the machine. The
 comparator and phase generator benches let the truncation error set the step at a tighter
@@ -332,4 +338,4 @@ commands after the machine restarted during the first run). The worst figures of
 | tests/ | measurement tests, their synthetic records (tests/cases, written by make_cases.tcl) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | doc/ | the datasheet, its plots and their script, design review, design failures and the layout picture |
-| runs/ | bench run times and CPU (written by bench_times.tcl from a signoff run's folder and the record of cpu_sampler.tcl), the crossing record, the time-step and tolerance comparisons (timestep_check.csv, timestep_blocks.csv, timestep_gain.csv), the trim bench's one-run comparison (trim_run.csv), and the density sweep, boost step, model spectrum and transistor calibration records with their scripts |
+| runs/ | bench run times and CPU on 8 and on 2 cores (written by bench_times.tcl from a signoff run's folder and the record of cpu_sampler.tcl), the crossing record, the time-step and tolerance comparisons (timestep_check.csv, timestep_blocks.csv, timestep_gain.csv), the trim bench's one-run comparison (trim_run.csv), and the density sweep, boost step, model spectrum and transistor calibration records with their scripts |
