@@ -111,7 +111,7 @@ the gain bench at commit 85719b1 took about 1.7 times as long with it as with th
 The same `.ci/run` on a clean clone of commit ecebb26, held to two cores of this machine with
 `taskset -c 0,1` (signoff then runs two benches at a time) and nothing else running, took 5357 s
 and 10,441 core-seconds and ended in SIGNOFF PASS for both configurations, within CI's cut of
-120 minutes; its bench times are in `runs/bench_times_2cores.csv`, written by the same script. Its
+120 minutes, with all 136 row values of `signoff/dsm.toml` equal to those of the run at 4d871df; its bench times are in `runs/bench_times_2cores.csv`, written by the same script. Its
 longest single run, an agreement run at ff_hot, took 383 s (348 s the longest in the 8-core run).
 
 Every bench runs at most one simulator process, and the model, agreement and trim benches run their
