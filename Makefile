@@ -18,14 +18,18 @@ build: cases layout
 cases:
 	cd $(CASES) && tclsh make_cases.tcl
 
-# First OTA drawn from its script, and its picture
+# Drawn blocks, each from its script, and their pictures
 # Magic exits with 0 after a script fails, so the GDS is removed first and looked for after.
-layout:
-	rm -f build/layout/ota1.gds
+LAYOUTS := ota1
+
+layout: $(LAYOUTS:%=layout-%)
+
+layout-%:
+	rm -f build/layout/$*.gds
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl < /dev/null
-	test -s build/layout/ota1.gds
-	klayout -zz -rd gds=build/layout/ota1.gds -rd png=doc/ota1_layout.png -r layout/ota1_png.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null
+	test -s build/layout/$*.gds
+	klayout -zz -rd gds=build/layout/$*.gds -rd png=doc/$*_layout.png -r layout/png.py
 
 # Whole modulator on transistors at the typical corner, +-0.5 of full scale
 modulator:
