@@ -20,7 +20,7 @@ cases:
 
 # Drawn blocks, each from its script, and their pictures
 # Magic exits with 0 after a script fails, so the GDS is removed first and looked for after.
-LAYOUTS := ota1
+LAYOUTS := ota1 sc_int1 comparator
 
 layout: $(LAYOUTS:%=layout-%)
 
@@ -64,7 +64,7 @@ crossings:
 	group ota1 ota1_stb boost_step int1_gain --corner $(CROSSING_CORNERS); \
 	group density density --corner $(CROSSING_CORNERS) --at xin=-0.5,0.5; \
 	group common_mode density --corner ss_cold --at xin=-0.5,0.5 --at sensor_offset=-0.05,0.05 --at ref_cm=0.85,0.95; \
-	group calibration_change density --corner ss_cold --at xin=-0.5,0.5 --at cal_clocks=64; \
+	group calibration_change density --corner ss_cold --at xin=-0.5,0.5 --at cal_clocks=32; \
 	group int1_gain_cm int1_gain --corner ss_cold,ff_hot --at sensor_offset=-0.05,0.05; \
 	group trim trim --corner ss_cold,ff_hot --samples 2 --at end_codes=1; \
 	group trim_cm trim --corner ss_cold,ff_hot --samples 2 --at sensor_offset=-0.05,0.05; \

@@ -4,7 +4,7 @@ set root [pwd]
 source [file join $root benches model_blocks.tcl]
 source [file join $root meas density.tcl]
 
-set skip 96
+set skip 64
 set count 256
 set seed 7
 

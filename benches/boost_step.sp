@@ -95,6 +95,14 @@ tran 1n $&tend 0 10n
 let tb = (nsettle + 1) * tclk - 3e-9
 let ta = (nsettle + nafter + 1) * tclk - 3e-9
 echo "boost_step: sampling at $&tb and $&ta"
+let ipb0 = -1e9
+let inb0 = -1e9
+let ipb1 = -1e9
+let inb1 = -1e9
+let iph0 = -1e9
+let inh0 = -1e9
+let iph1 = -1e9
+let inh1 = -1e9
 meas tran ipb0 find i(VOPB) at=$&tb
 meas tran inb0 find i(VONB) at=$&tb
 meas tran ipb1 find i(VOPB) at=$&ta
@@ -103,7 +111,7 @@ meas tran iph0 find i(VOPH) at=$&tb
 meas tran inh0 find i(VONH) at=$&tb
 meas tran iph1 find i(VOPH) at=$&ta
 meas tran inh1 find i(VONH) at=$&ta
-if (ipb0 eq 0) or (ipb1 eq 0) or (iph0 eq 0) or (iph1 eq 0)
+if (ipb0 eq -1e9) or (inb0 eq -1e9) or (ipb1 eq -1e9) or (inb1 eq -1e9) or (iph0 eq -1e9) or (inh0 eq -1e9) or (iph1 eq -1e9) or (inh1 eq -1e9)
   echo "boost_step: a current measure failed"
   quit 1
 end
@@ -117,9 +125,11 @@ let rout_ratio = rout_boost / rout_plain
 
 * Transconductance of the held amplifier from its 1 mV input step
 let tg = (nsettle + nafter + 3) * tclk - 3e-9
+let iph2 = -1e9
+let inh2 = -1e9
 meas tran iph2 find i(VOPH) at=$&tg
 meas tran inh2 find i(VONH) at=$&tg
-if iph2 eq 0
+if (iph2 eq -1e9) or (inh2 eq -1e9)
   echo "boost_step: a current measure failed"
   quit 1
 end
@@ -133,8 +143,14 @@ echo "gm1_s = $&gm1"
 * Ring of each boost gate, sampled at the end of every p2 after the step
 let ring = 0
 foreach gate xboost.gna xboost.gnb xboost.gpa xboost.gpb
+  let g0 = -1e9
+  let gf = -1e9
   meas tran g0 find v($gate) at=$&tb
   meas tran gf find v($gate) at=$&ta
+  if (g0 eq -1e9) or (gf eq -1e9)
+    echo "boost_step: a $gate measure failed"
+    quit 1
+  end
   let move = gf - g0
   let worst = 0
   let pct = 0
@@ -147,7 +163,12 @@ foreach gate xboost.gna xboost.gnb xboost.gpa xboost.gpb
     let k = nsettle + 2
     while k < (nsettle + nafter + 1)
       let tk = k * tclk - 3e-9
+      let gk = -1e9
       meas tran gk find v($gate) at=$&tk
+      if gk eq -1e9
+        echo "boost_step: a $gate measure failed at clock $&k"
+        quit 1
+      end
       let past = (gk - gf) * direction
       if past > worst
         let worst = past

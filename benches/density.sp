@@ -4,8 +4,8 @@ Ones-density at a DC input, whole modulator from power-up
 
 .param tclk = 976.5625n
 .param tstart = 1u
-.param tstep = {tstart + 64*tclk - 100n}
-.param tstop = {tstart + 352*tclk + 20n}
+.param tstep = {tstart + 32*tclk - 100n}
+.param tstop = {tstart + 320*tclk + 20n}
 .param vdiff = {0.8*xin}
 .param sensor_offset = 0
 .param ref_cm = 0.9
@@ -20,7 +20,7 @@ VREFN refn 0 PWL(0 0 1u {ref_cm-0.4})
 VCLK clks 0 PULSE(0 {vdd} {tstart} 2n 2n {tclk/2-2n} {tclk})
 RCLK clks clk 50
 
-* Input through 1 kohm per side at VCM + sensor_offset, zero for 64 clocks, then the step
+* Input through 1 kohm per side at VCM + sensor_offset, zero for 32 clocks, then the step
 * Write the parameters into each source rather than into a .param of their own, because ngspice
 * fixes a .param when it reads it, before the values that signoff adds after the deck.
 VINP inps 0 PWL(0 {ref_cm+sensor_offset} {tstep} {ref_cm+sensor_offset} {tstep+2n} {ref_cm+sensor_offset+vdiff/2})
@@ -41,7 +41,7 @@ RT0 trim0 0 1k
 * Drive CAL with the Norton form of a supply-high source behind 1 kohm, and with cal_clocks at 0
 * put its edge points on those of the input step. The source then adds no node and no time point,
 * so the plain conversion run is unchanged to the bit.
-ICAL 0 cal PWL(0 0 1u {vdd*(cal_clocks>0)/1e3} {tstart+(cal_clocks>0 ? cal_clocks : 64)*tclk-100n} {vdd*(cal_clocks>0)/1e3} {tstart+(cal_clocks>0 ? cal_clocks : 64)*tclk-98n} 0)
+ICAL 0 cal PWL(0 0 1u {vdd*(cal_clocks>0)/1e3} {tstart+(cal_clocks>0 ? cal_clocks : 32)*tclk-100n} {vdd*(cal_clocks>0)/1e3} {tstart+(cal_clocks>0 ? cal_clocks : 32)*tclk-98n} 0)
 RCAL cal 0 1k
 
 XDUT vdd 0 inp inn refp refn clk trim5 trim4 trim3 trim2 trim1 trim0 cal bs vcm dsm_core

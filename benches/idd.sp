@@ -4,8 +4,8 @@ Supply current of the converting modulator
 
 .param tclk = 976.5625n
 .param tstart = 1u
-.param tfrom = {tstart + 64*tclk}
-.param tto = {tstart + 128*tclk}
+.param tfrom = {tstart + 32*tclk}
+.param tto = {tstart + 96*tclk}
 * The averaging window, handed to the control block
 .csparam tfrom = {tfrom}
 .csparam tto = {tto}

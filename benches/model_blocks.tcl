@@ -14,6 +14,15 @@ namespace eval blocks {
     # within 1 % of reltol=1e-5 (runs/timestep_gain.csv).
     variable options "reltol=1e-5 chgtol=1e-13 trtol=30 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu"
     variable resonator_options "abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu"
+
+    # Gain runs' saved nodes and differences, and the tolerances that check their convergence
+    # The differences are formed before any measure, which keeps seven digits, about 0.1 uV on a
+    # summing node alone.
+    variable gain_saved "v(sump_u) v(sumn_u) v(outp_u) v(outn_u) v(sump_d) v(sumn_d) v(outp_d) v(outn_d)"
+    variable gain_differences "let dvg = ((v(sump_u) - v(sumn_u)) - (v(sump_d) - v(sumn_d))) * 1e6
+let ou = v(outp_u) - v(outn_u)
+let od = v(outp_d) - v(outn_d)"
+    variable tight_options "reltol=1e-6 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu"
 }
 
 # Check the settings that signoff gives a command bench
@@ -113,39 +122,35 @@ end
 echo \"$printed = \$&$variable\""
 }
 
-# Effective gain at each level: two integrators held at +-level per side, one level after another
+# Two integrators held at +-level per side for hold clocks each, one level after another
 #
 # Inputs equal the references, so no charge moves except over the ramp clocks, each of which
-# moves every output 40 mV. Each hold is 16 clocks, against 64 for the int1_gain row, so the first
-# level reads up to 1.5 dB low. The second follows both holds and read within 0.05 dB of the
-# int1_gain row at tt.
-proc blocks::gain_deck {path levels} {
+# moves every output 40 mV. offset moves the input common mode off VCM, as a sensor away from VCM
+# does. Returns the circuit's deck lines and the last clock of each hold.
+proc blocks::gain_circuit {levels hold {offset 0.0}} {
     variable period
     variable start
-    variable options
-    set hold 16
     set clock 8
     set reached 0
-    set upper "0 0 1u 1.3"
-    set lower "0 0 1u 0.5"
+    set high [expr {1.3 + $offset}]
+    set low [expr {0.5 + $offset}]
+    set upper "0 0 1u $high"
+    set lower "0 0 1u $low"
     set ends {}
     foreach level $levels {
         set ramp [expr {round(($level - $reached) / 0.04)}]
         set ramp_time [expr {$start + ($clock + 0.5) * $period + 100e-9}]
         set hold_time [expr {$start + ($clock + $ramp + 0.5) * $period + 100e-9}]
-        append upper " $ramp_time 1.3 [expr {$ramp_time + 2e-9}] 1.46 $hold_time 1.46 [expr {$hold_time + 2e-9}] 1.3"
-        append lower " $ramp_time 0.5 [expr {$ramp_time + 2e-9}] 0.34 $hold_time 0.34 [expr {$hold_time + 2e-9}] 0.5"
+        append upper " $ramp_time $high [expr {$ramp_time + 2e-9}] [expr {$high + 0.16}] $hold_time [expr {$high + 0.16}] [expr {$hold_time + 2e-9}] $high"
+        append lower " $ramp_time $low [expr {$ramp_time + 2e-9}] [expr {$low - 0.16}] $hold_time [expr {$low - 0.16}] [expr {$hold_time + 2e-9}] $low"
         incr clock [expr {$ramp + $hold}]
         lappend ends $clock
         set reached [expr {$reached + $ramp * 0.04}]
     }
-    set channel [open $path w]
-    puts $channel [blocks::head "Model block run: first-integrator gain at [join $levels { and }] V per side"]
-    puts $channel [blocks::supply]
-    puts $channel [blocks::bias _u]
-    puts $channel [blocks::bias _d]
-    puts $channel [blocks::trim_pins {1e-6 32}]
-    puts $channel "
+    set circuit [blocks::supply]
+    append circuit [blocks::bias _u] [blocks::bias _d] [blocks::trim_pins {1e-6 32}]
+    append circuit "
+
 * Bit high for the upper level and low for the lower one, 30 ns after the first clock edge
 VBU bit_u 0 PWL(0 0 [expr {$start + 30e-9}] 0 [expr {$start + 32e-9}] {vdd})
 VBUB bitb_u 0 0
@@ -161,14 +166,63 @@ RIUP viup inp_u 1k
 RIUN viun inn_u 1k
 RIDP vidp inp_d 1k
 RIDN vidn inn_d 1k"
-    puts $channel [blocks::integrator _u]
-    puts $channel [blocks::integrator _d]
+    append circuit [blocks::integrator _u] [blocks::integrator _d]
+    return [list $circuit $ends]
+}
+
+# The same two integrators with every source held at its value during a hold
+# The clock's next rising edge comes delay after the start, so a run from the node voltages
+# written late in a phase 2 continues that run.
+proc blocks::gain_tail_circuit {offset delay} {
+    variable period
+    set high [expr {1.3 + $offset}]
+    set low [expr {0.5 + $offset}]
+    set circuit "
+VDD vdd 0 {vdd}
+VRP refp 0 1.3
+VRN refn 0 0.5
+VCLK clks 0 PULSE(0 {vdd} $delay 2n 2n [expr {$period / 2 - 2e-9}] $period)
+RCLK clks clk 50
+XPG vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkc phase_gen"
+    append circuit [blocks::bias _u] [blocks::bias _d] "
+RT5 vdd trim5 1k
+RT4 trim4 0 1k
+RT3 trim3 0 1k
+RT2 trim2 0 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+VBU bit_u 0 {vdd}
+VBUB bitb_u 0 0
+VBD bit_d 0 0
+VBDB bitb_d 0 {vdd}
+VIUP viup 0 $high
+VIUN viun 0 $low
+VIDP vidp 0 $low
+VIDN vidn 0 $high
+RIUP viup inp_u 1k
+RIUN viun inn_u 1k
+RIDP vidp inp_d 1k
+RIDN vidn inn_d 1k"
+    append circuit [blocks::integrator _u] [blocks::integrator _d]
+    return $circuit
+}
+
+# Effective gain at each level, from two integrators held 16 clocks at each
+# Against 64 clocks for the int1_gain row, the first level reads up to 1.5 dB low. The second
+# follows both holds and read within 0.05 dB of the int1_gain row at tt.
+proc blocks::gain_deck {path levels} {
+    variable period
+    variable start
+    variable options
+    variable gain_saved
+    variable gain_differences
+    lassign [blocks::gain_circuit $levels 16] circuit ends
+    set channel [open $path w]
+    puts $channel [blocks::head "Model block run: first-integrator gain at [join $levels { and }] V per side"]
+    puts $channel $circuit
     set end [expr {$start + [lindex $ends end] * $period + 20e-9}]
-    puts $channel [blocks::transient $options \
-        "v(sump_u) v(sumn_u) v(outp_u) v(outn_u) v(sump_d) v(sumn_d) v(outp_d) v(outn_d)" $end]
-    puts $channel "let dvg = ((v(sump_u) - v(sumn_u)) - (v(sump_d) - v(sumn_d))) * 1e6
-let ou = v(outp_u) - v(outn_u)
-let od = v(outp_d) - v(outn_d)"
+    puts $channel [blocks::transient $options $gain_saved $end]
+    puts $channel $gain_differences
     set index 0
     foreach last $ends {
         set time [expr {$start + $last * $period - 5e-9}]
@@ -231,6 +285,14 @@ let vg = (v(sump_s) - v(sumn_s)) * 1e6"
 # drives it. The branch subtracts g * V2 each clock, so the drift per clock moves by
 # -g * 0.8 V between the windows while the offset's drift cancels. Each step falls a quarter
 # clock before a window, in the phase 2 in which the branch's left plates sit at VCM.
+#
+# Each right plate of the T is read against VCMX at the end of every phase 1 and against its
+# summing node at the end of every phase 2, 2 ns before the clock edge, in both windows. A switch
+# that does not settle leaves a distance that follows V2 from clock to clock, which the drifts
+# count in g.
+#
+# After the windows the input steps 1.2 V differential for one clock, and the output's move
+# against the last window's drift gives the charge ratio b1 of the drawn capacitors.
 proc blocks::resonator_deck {path} {
     variable period
     variable start
@@ -241,6 +303,9 @@ proc blocks::resonator_deck {path} {
     set window $resonator_window
     set plus [expr {$start + ($first - 0.25) * $period}]
     set minus [expr {$start + ($first + $window - 0.25) * $period}]
+    set last [expr {$first + 2 * $window}]
+    set step_on [expr {$start + ($last + 0.5) * $period + 100e-9}]
+    set step_off [expr {$start + ($last + 1.5) * $period + 100e-9}]
     set channel [open $path w]
     puts $channel [blocks::head "Model block run: resonator gain"]
     puts $channel [blocks::supply]
@@ -249,8 +314,8 @@ proc blocks::resonator_deck {path} {
     puts $channel "
 VBG bit_g 0 PWL(0 0 [expr {$start + 30e-9}] 0 [expr {$start + 32e-9}] {vdd})
 VBGB bitb_g 0 0
-VIGP vigp 0 PWL(0 0 1u 1.3)
-VIGN vign 0 PWL(0 0 1u 0.5)
+VIGP vigp 0 PWL(0 0 1u 1.3 $step_on 1.3 [expr {$step_on + 2e-9}] 0.7 $step_off 0.7 [expr {$step_off + 2e-9}] 1.3)
+VIGN vign 0 PWL(0 0 1u 0.5 $step_on 0.5 [expr {$step_on + 2e-9}] 1.1 $step_off 1.1 [expr {$step_off + 2e-9}] 0.5)
 RIGP vigp inp_g 1k
 RIGN vign inn_g 1k
 
@@ -262,18 +327,34 @@ RV2N v2ns v2n_g 5k
 XCV2P v2p_g 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 $ 0.3 pF
 XCV2N v2n_g 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2"
     puts $channel [blocks::integrator _g "v2p_g v2n_g"]
-    set last [expr {$first + 2 * $window}]
-    set end [expr {$start + $last * $period + 20e-9}]
-    puts $channel [blocks::transient $resonator_options "v(outp_g) v(outn_g) v(v2p_g) v(v2n_g)" $end]
+    set end [expr {$start + ($last + 2) * $period + 20e-9}]
+    puts $channel [blocks::transient $resonator_options \
+        "v(outp_g) v(outn_g) v(v2p_g) v(v2n_g) v(vcmx_g) v(sump_g) v(sumn_g) v(xin_g.grp) v(xin_g.grn)" $end]
     puts $channel "let vo = v(outp_g) - v(outn_g)
-let v2 = v(v2p_g) - v(v2n_g)"
-    foreach clock [list $first [expr {$first + $window}] $last] name {begin middle end} {
+let v2 = v(v2p_g) - v(v2n_g)
+let reset_grp = (v(xin_g.grp) - v(vcmx_g)) * 1e6
+let reset_grn = (v(xin_g.grn) - v(vcmx_g)) * 1e6
+let transfer_grp = (v(xin_g.grp) - v(sump_g)) * 1e6
+let transfer_grn = (v(xin_g.grn) - v(sumn_g)) * 1e6"
+    foreach clock [list $first [expr {$first + $window}] $last [expr {$last + 1}] [expr {$last + 2}]] \
+        name {begin middle end before after} {
         set time [expr {$start + $clock * $period - 5e-9}]
         puts $channel [blocks::find out_$name vo $time resonator_out_${name}_v resonator]
     }
     foreach name {plus minus} clock [list [expr {$first + $window / 2}] [expr {$first + $window + $window / 2}]] {
         set time [expr {$start + ($clock + 0.25) * $period}]
         puts $channel [blocks::find v2_$name v2 $time resonator_v2_${name}_v resonator]
+    }
+
+    # Read the right plates at the end of every phase of both windows
+    for {set clock $first} {$clock < $last} {incr clock} {
+        foreach phase {reset transfer} offset {0.5 1.0} {
+            set time [expr {$start + ($clock + $offset) * $period - 2e-9}]
+            foreach plate {grp grn} {
+                puts $channel [blocks::find ${phase}_${plate}_$clock ${phase}_$plate $time \
+                    resonator_${phase}_${plate}_${clock}_uv resonator]
+            }
+        }
     }
     puts $channel "quit 0
 .endc
@@ -295,6 +376,39 @@ proc blocks::resonator_gain {results {run resonator}} {
     set drift_plus [expr {($middle - $begin) / double($resonator_window)}]
     set drift_minus [expr {($end - $middle) / double($resonator_window)}]
     return [expr {-($drift_plus - $drift_minus) / ($plus - $minus)}]
+}
+
+# Charge ratio b1 from the resonator run's input step, against the last window's drift
+proc blocks::resonator_b1 {results {run resonator}} {
+    variable resonator_window
+    set middle [blocks::figure $results $run resonator_out_middle_v]
+    set end [blocks::figure $results $run resonator_out_end_v]
+    set before [blocks::figure $results $run resonator_out_before_v]
+    set after [blocks::figure $results $run resonator_out_after_v]
+    set drift [expr {($end - $middle) / double($resonator_window)}]
+    return [expr {($after - $before - $drift) / -1.2}]
+}
+
+# Right plates' largest distance in each window, with its sign, from VCMX at the end of phase 1
+# (reset) or from the summing node at the end of phase 2 (transfer)
+proc blocks::resonator_plates {results phase {run resonator}} {
+    variable resonator_first
+    variable resonator_window
+    set worst [dict create]
+    set windows [list plus $resonator_first minus [expr {$resonator_first + $resonator_window}]]
+    foreach plate {grp grn} {
+        foreach {name begin} $windows {
+            set largest 0.0
+            for {set clock $begin} {$clock < $begin + $resonator_window} {incr clock} {
+                set value [blocks::figure $results $run resonator_${phase}_${plate}_${clock}_uv]
+                if {abs($value) > abs($largest)} {
+                    set largest $value
+                }
+            }
+            dict set worst $plate $name $largest
+        }
+    }
+    return $worst
 }
 
 # Noise across both sampling capacitors, phase 1 and phase 2 held

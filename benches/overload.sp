@@ -4,9 +4,9 @@ Overload recovery, whole modulator from power-up
 
 .param tclk = 976.5625n
 .param tstart = 1u
-.param toverload = {tstart + 64*tclk - 100n}
-.param tstep = {tstart + 128*tclk - 100n}
-.param tstop = {tstart + 416*tclk + 20n}
+.param toverload = {tstart + 32*tclk - 100n}
+.param tstep = {tstart + 96*tclk - 100n}
+.param tstop = {tstart + 384*tclk + 20n}
 .param vcmin = 0.9
 .param vover = {0.8*(-1.2)}
 .param vdiff = {0.8*0.5}
@@ -20,7 +20,7 @@ VREFN refn 0 PWL(0 0 1u 0.5)
 VCLK clks 0 PULSE(0 {vdd} {tstart} 2n 2n {tclk/2-2n} {tclk})
 RCLK clks clk 50
 
-* Input through 1 kohm per side, zero for 64 clocks, -1.2 of full scale for 64, then +0.5
+* Input through 1 kohm per side, zero for 32 clocks, -1.2 of full scale for 64, then +0.5
 VINP inps 0 PWL(0 {vcmin} {toverload} {vcmin} {toverload+2n} {vcmin+vover/2} {tstep} {vcmin+vover/2} {tstep+2n} {vcmin+vdiff/2})
 VINN inns 0 PWL(0 {vcmin} {toverload} {vcmin} {toverload+2n} {vcmin-vover/2} {tstep} {vcmin-vover/2} {tstep+2n} {vcmin-vdiff/2})
 RINP inps inp 1k

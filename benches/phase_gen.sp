@@ -28,7 +28,7 @@ XP1A sw p1 sw 0 sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.1
 XP1B sw p1 sw 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ sc_int2 plate resets, 1 um each
 XP1C sw p1 sw 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=8 ad=0.974 as=0.974 pd=11.36 ps=11.36 $ ota1 boost and CMFB switches, 0.42 um each
 XP1D sw p1 sw 0 sky130_fd_pr__nfet_01v8_lvt W=6.72 L=0.15 nf=8 ad=1.949 as=1.949 pd=18.08 ps=18.08 $ ota2 CMFB switches, 0.84 um each
-XP1E sw p1 sw 0 sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=4 ad=0.487 as=0.487 pd=5.68 ps=5.68 $ sc_int1 resonator T resets, 0.42 um each
+XP1E sw p1 sw 0 sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=4 ad=0.487 as=0.487 pd=5.68 ps=5.68 $ sc_int1 resonator T resets, low threshold, 0.42 um each
 XP1BA sw p1b sw vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ sc_int2 plate resets, 2 um each
 XP1BB sw p1b sw vdd sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 nf=6 ad=1.462 as=1.462 pd=13.56 ps=13.56 $ ota1 boost and CMFB switches, 0.84 um each
 XP1BC sw p1b sw vdd sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.35 nf=8 ad=1.949 as=1.949 pd=18.08 ps=18.08 $ ota2 CMFB switches, 0.84 um each
@@ -38,7 +38,7 @@ XP2A sw p2 sw 0 sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.1
 XP2B sw p2 sw 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ sc_int2 summing switches, 1 um each
 XP2C sw p2 sw 0 sky130_fd_pr__nfet_01v8 W=5.04 L=0.15 nf=12 ad=1.462 as=1.462 pd=17.04 ps=17.04 $ ota1 boost and CMFB switches, 0.42 um each
 XP2D sw p2 sw 0 sky130_fd_pr__nfet_01v8_lvt W=6.72 L=0.15 nf=8 ad=1.949 as=1.949 pd=18.08 ps=18.08 $ ota2 CMFB switches, 0.84 um each
-XP2E sw p2 sw 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84 $ sc_int1 resonator summing switches, 0.42 um each
+XP2E sw p2 sw 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84 $ sc_int1 resonator summing switches, low threshold, 0.42 um each
 XP2BA sw p2b sw vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ sc_int2 summing switches, 2 um each
 XP2BB sw p2b sw vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=2 ad=0.487 as=0.487 pd=4.52 ps=4.52 $ ota1 CMFB switches, 0.84 um each
 XP2BC sw p2b sw vdd sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.35 nf=8 ad=1.949 as=1.949 pd=18.08 ps=18.08 $ ota2 CMFB switches, 0.84 um each
@@ -60,9 +60,10 @@ XP2DD sw p2d sw 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=2 ad=0.244 as=0.2
 XP2DBA sw p2db sw vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ sc_int2 input resets, 2 um each
 XP2DBB sw p2db sw vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=2 ad=0.487 as=0.487 pd=4.52 ps=4.52 $ sc_int1 resonator plate resets, 0.84 um each
 
-* Load CLKC
-XCKA 0 clkc 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ comparator tail
-XCKB vdd clkc vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.18 nf=4 ad=0.487 as=0.487 pd=5.68 ps=5.68 $ comparator precharge, 0.42 um each
+* Load CLKC with the comparator, 20 mV apart at its inputs so that it decides each clock
+VCMPP cmpp 0 PWL(0 0 1u 0.91)
+VCMPN cmpn 0 PWL(0 0 1u 0.89)
+XCMP vdd 0 cmpp cmpn clkc bs bit bitb comparator
 
 .save v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 * Let the truncation error set the step through the edges, rather than a fixed small maximum step.

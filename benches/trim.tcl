@@ -19,6 +19,7 @@ set settle 8
 set count 24
 set window [expr {$settle + $count}]
 set columns {v(clk) v(bs) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)}
+set pins {v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
 set resonator 0.0
 
 # Read the crossing options, off when absent
@@ -68,7 +69,7 @@ proc trim_points {bit codes} {
 # CAL falls at the window numbered converting, and stays high when that is empty. The deck has no
 # control block: the run is driven through ngspice's standard input.
 proc write_deck {path codes {converting ""}} {
-    global root period start startup window sensor columns
+    global root period start startup window sensor columns pins
     set clocks [expr {$startup + [llength $codes] * $window + 2}]
     set channel [open $path w]
     puts $channel "Offset windows at pinned trim codes"
@@ -108,7 +109,7 @@ XDUT vdd 0 inp inn refp refn clk trim5 trim4 trim3 trim2 trim1 trim0 cal bs vcm 
 CBS bs 0 0.5p
 CVCM vcm 0 1p
 
-.save [join $columns]
+.save [join [concat $columns $pins]]
 * Damped trapezoidal steps, so that the latch nodes do not ring between time points, and the KLU solver
 .option xmu=0.4 klu
 .tran 5n [expr {$start + $clocks * $period}] 0 50n
@@ -154,6 +155,51 @@ proc window_offsets {record indices} {
     return $offsets
 }
 
+# Read the trim code that the pins held in the middle of each window numbered in indices
+proc window_codes {record indices} {
+    global vdd startup window settle count pins
+    set table [density::read_table $record]
+    set times [dict get $table time]
+    set codes {}
+    foreach index $indices {
+        set time [window_time $index [expr {$settle + $count / 2.0}]]
+        set code 0
+        foreach pin $pins {
+            if {![dict exists $table $pin]} {
+                error "the record has no column $pin"
+            }
+            set level [density::value_at $times [dict get $table $pin] $time]
+            if {$level > 0.9 * $vdd} {
+                set code [expr {2 * $code + 1}]
+            } elseif {$level < 0.1 * $vdd} {
+                set code [expr {2 * $code}]
+            } else {
+                error [format "trim pin %s sits at %.3f V in window %d" $pin $level $index]
+            }
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+# Drop the rows of a record after a time
+# linearize fills a stopped run's vectors up to the transient's end, past the data.
+proc cut_record {path last} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set kept [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        if {[lindex $line 0] > $last} {
+            break
+        }
+        lappend kept $line
+    }
+    set channel [open $path w]
+    puts $channel [join $kept "\n"]
+    close $channel
+}
+
 # Read the time that the run has reached
 proc reached {session} {
     set reply [command $session "let reached = time\[length(time) - 1\]\necho reached = \$&reached"]
@@ -196,11 +242,13 @@ if {[catch {
     flush stdout
     command $session "stop when time = $pause"
     command $session "run"
-    if {[reached $session] < $pause - 60e-9} {
-        error "the run stopped before the end of the table"
+    set paused [reached $session]
+    if {$paused < $pause - 60e-9 || $paused > $pause + 100e-9} {
+        error [format "the run stopped at %.4g s, not at the end of the table (%.4g s)" $paused $pause]
     }
     set record [file join $directory table.txt]
     command $session "set wr_singlescale\nset wr_vecnames\nlinearize [join $columns]\nwrdata $record [join $columns]\nsetplot tran1"
+    cut_record $record $paused
 
     set measured [dict create]
     set indices {}
@@ -234,7 +282,7 @@ if {[catch {
     }
     command $session "resume"
     set record [file join $directory residual.txt]
-    command $session "linearize [join $columns]\nwrdata $record [join $columns]"
+    command $session "linearize [join [concat $columns $pins]]\nwrdata $record [join [concat $columns $pins]]"
     puts $session "quit"
     while {[gets $session line] >= 0} {
         puts $log $line
@@ -249,6 +297,13 @@ if {[catch {
         lappend indices [expr {$table_windows + $index}]
     }
     set results [window_offsets $record $indices]
+
+    # Check that the last window ran at the chosen code
+    set held [lindex [window_codes $record $indices] end]
+    if {$held != $chosen} {
+        error "the residual window ran at code $held, not at the chosen code $chosen"
+    }
+    puts "trim: residual window held code $held on the trim pins"
     set residual [lindex $results end]
     if {$conversion} {
         set converted [lindex $results 0]

@@ -41,13 +41,6 @@ Xb4 VDD VSS bitbn BITB comparator_inv
 Xb5 VDD VSS q bsn comparator_inv
 XMN6 BS bsn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 pF pin load
 XMP6 BS bsn VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire estimates
-CW1 op VSS 2f $ wire estimate
-CW2 on VSS 2f $ wire estimate
-CW3 BIT VSS 10f $ wire estimate
-CW4 BITB VSS 10f $ wire estimate
-CW5 BS VSS 10f $ wire estimate
 .ends comparator
 
 * minimum inverter

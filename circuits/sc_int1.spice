@@ -6,67 +6,56 @@ XSELP VDD VSS BIT P2D SELP SELPB sc_int1_and2
 XSELN VDD VSS BITB P2D SELN SELNB sc_int1_and2
 
 * P side
+* The top plates of Cs1, Ci1 and the T's output unit, the kit's first terminal, sit on the
+* summing-node side, so that the bottom plates' parasitic hangs on driven nodes.
 XINP INP LP P1D P1DB VDD VSS sc_int1_tg
 XDAP LP REFP SELP SELPB VDD VSS sc_int1_tgr
 XDBP LP REFN SELN SELNB VDD VSS sc_int1_tgr
-XCSP LP RP sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ Cs1 2 pF, kT/C budget of the specification
+XCSP RP LP sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ Cs1 2 pF, kT/C budget of the specification
 XMXP RP P1 VCMX VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ opens first, 180 ohm at 0.7 V
 XMSP RP P2 SUMP VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ virtual ground near VCMX
-XCIP1 OUTP SUMP sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ Ci1 four units, b1 = 0.25
-XCIP2 OUTP SUMP sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCIP3 OUTP SUMP sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCIP4 OUTP SUMP sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCIP1 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 $ Ci1 four units, b1 = 0.25
+XCIP2 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCIP3 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCIP4 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
 * N side, references crossed
 XINN INN LN P1D P1DB VDD VSS sc_int1_tg
 XDAN LN REFN SELP SELPB VDD VSS sc_int1_tgr
 XDBN LN REFP SELN SELNB VDD VSS sc_int1_tgr
-XCSN LN RN sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCSN RN LN sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 XMXN RN P1 VCMX VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMSN RN P2 SUMN VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XCIN1 OUTN SUMN sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCIN2 OUTN SUMN sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCIN3 OUTN SUMN sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCIN4 OUTN SUMN sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCIN1 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCIN2 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCIN3 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCIN4 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
 * Resonator branch, second integrator's outputs crossed into the summing nodes
 * Built like the input branch, a branch from V2P into SUMP would add g*V2. Crossed, it subtracts it.
 * Each side samples in phase 1 and delivers in phase 2 through a T of equal units, two in series and
-* fourteen to VSS, so g = Cu/(16 Ci1) = 4.0e-4 and follows Ci1 over the capacitor corners. The T's
-* middle node is reset with the right plate on P1, so its charge never depends on V2.
+* fourteen to VSS, so g = Cu/(16 Ci1) = 4.0e-4 and follows Ci1 over the capacitor corners. The
+* middle node floats in phase 2, so its reset level cancels from the charge delivered. The right
+* plate's reset level does not. A right plate left e from VCMX at the end of phase 1 adds 15/16 Cu e,
+* which moves that side's g by the fraction 15 e/V2 when e follows V2, so its switches are
+* low-threshold.
 XGLP V2N GLP P1D P1DB VDD VSS sc_int1_tgs
 XGMP GLP VCM P2D P2DB VDD VSS sc_int1_tgs
 XGAP GLP GXP sky130_fd_pr__cap_mim_m3_1 W=4.93 L=4.93 $ unit 51.6 fF, smallest whose edge keeps g within 3.5 % over the corners
-XGXP GXP P1 VCMX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ opens with P1, at VCMX whatever V2 is
-XGCP GXP GRP sky130_fd_pr__cap_mim_m3_1 W=4.93 L=4.93
-XGRP GRP P1 VCMX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGSP GRP P2 SUMP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGXP GXP P1 VCMX VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ opens with P1, sized as XGRP
+XGCP GRP GXP sky130_fd_pr__cap_mim_m3_1 W=4.93 L=4.93
+XGRP GRP P1 VCMX VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ low threshold to settle at 1.71 V and -40 C, least width for the least charge
+XGSP GRP P2 SUMP VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sized as XGRP, at the virtual ground
 XGBP GXP VSS sc_int1_divider
 
 XGLN V2P GLN P1D P1DB VDD VSS sc_int1_tgs
 XGMN GLN VCM P2D P2DB VDD VSS sc_int1_tgs
 XGAN GLN GXN sky130_fd_pr__cap_mim_m3_1 W=4.93 L=4.93
-XGXN GXN P1 VCMX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGCN GXN GRN sky130_fd_pr__cap_mim_m3_1 W=4.93 L=4.93
-XGRN GRN P1 VCMX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGSN GRN P2 SUMN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGXN GXN P1 VCMX VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGCN GRN GXN sky130_fd_pr__cap_mim_m3_1 W=4.93 L=4.93
+XGRN GRN P1 VCMX VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGSN GRN P2 SUMN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGBN GXN VSS sc_int1_divider
-
-* Wire estimates
-CWLP LP VSS 15f $ wire estimate
-CWLN LN VSS 15f $ wire estimate
-CWRP RP VSS 10f $ wire estimate
-CWRN RN VSS 10f $ wire estimate
-CWSP SUMP VSS 15f $ wire estimate
-CWSN SUMN VSS 15f $ wire estimate
-CWOP OUTP VSS 20f $ wire estimate
-CWON OUTN VSS 20f $ wire estimate
-CWGLP GLP VSS 3f $ wire estimate
-CWGLN GLN VSS 3f $ wire estimate
-CWGXP GXP VSS 3f $ wire estimate
-CWGXN GXN VSS 3f $ wire estimate
-CWGRP GRP VSS 3f $ wire estimate
-CWGRN GRN VSS 3f $ wire estimate
 .ends sc_int1
 
 * Transmission gate

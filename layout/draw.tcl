@@ -32,6 +32,20 @@ proc claim {layer net x1 y1 x2 y2} {
     lappend shapes [list $layer $net $x1 $y1 $x2 $y2]
 }
 
+# Find whether a rectangle would leave a gap under the least spacing to the same net's metal
+proc notch {layer net x1 y1 x2 y2} {
+    global shapes space
+    set s [dict get $space $layer]
+    foreach shape [lsearch -all -inline -index 0 $shapes $layer] {
+        lassign $shape layer other a1 b1 a2 b2
+        if {$other ne $net} continue
+        set dx [expr {max($a1 - $x2, $x1 - $a2)}]
+        set dy [expr {max($b1 - $y2, $y1 - $b2)}]
+        if {$dx > 0 && $dy > 0 ? hypot($dx, $dy) < $s : max($dx, $dy) > 0 && max($dx, $dy) < $s} {return 1}
+    }
+    return 0
+}
+
 proc fits {layer net x1 y1 x2 y2} {
     global shapes
     set saved $shapes
@@ -85,10 +99,12 @@ proc unionbox {a b} {
 
 # Place a device: one unit from the kit's generator in a cell of its own, drawn once for each
 # size. A pin is a net's index, x, y, side (f at the drains' edge, b at the other) and layer. The
-# gate contact sits at the drains' edge, or at the other for a back unit.
-proc unit {kind w l nf front {back 0}} {
+# gate contact sits at the drains' edge, or at the other for a back unit. The fingers of a series
+# unit form one stack, with the drain at its first diffusion and the source at its last. A stripe
+# unit keeps only the poly and the gate contact, which is no device.
+proc unit {kind w l nf front {back 0} {series 0} {stripe 0}} {
     global units layoutname
-    set cell [string map {. p} "${layoutname}_${kind}_${w}_${l}_${nf}_$front[expr {$back ? "_back" : ""}]"]
+    set cell [string map {. p} "${layoutname}_${kind}_${w}_${l}_${nf}_$front[expr {$back ? "_back" : ""}][expr {$series ? "_series" : ""}][expr {$stripe ? "_stripe" : ""}]"]
     if {[info exists units($cell)]} {return $units($cell)}
     cellname create $cell
     load $cell
@@ -108,7 +124,9 @@ proc unit {kind w l nf front {back 0}} {
             set yg [expr {($gy1 + $gy2) / 2.0}]
             for {set k 0} {$k <= $nf} {incr k} {
                 set x [expr {$xc + ($k - $nf / 2.0) * $p}]
-                if {$k % 2 == 0} {
+                # Leave the inner diffusions of a stack without pins
+                if {$series && $k > 0 && $k < $nf} continue
+                if {$k % 2 == 0 && !($series && $k == $nf)} {
                     lappend pins [list 0 $x [expr {$dy2 - 0.16}] f m1]
                 } elseif {$front} {
                     lappend pins [list 2 $x [expr {$dy2 - 0.16}] f m1]
@@ -122,6 +140,16 @@ proc unit {kind w l nf front {back 0}} {
             if {$nf > 1} {
                 set xe [expr {($nf - 1) / 2.0 * $p + max($l / 2.0 - 0.08, 0.165)}]
                 paintbox m1 [expr {$xc - $xe}] [expr {$yg - 0.115}] [expr {$xc + $xe}] [expr {$yg + 0.115}]
+            }
+            # Take away the diffusion and its contacts short of the gate contact, and fill the gate with poly
+            if {$stripe} {
+                set gate [string map {_01v8 "" _ ""} $kind]
+                lassign [layerbox $gate] gx1 gy1 gx2 gy2
+                set ya [expr {$yg > ($dy1 + $dy2) / 2.0 ? $dy1 - 0.5 : $yg + 0.2}]
+                set yb [expr {$yg > ($dy1 + $dy2) / 2.0 ? $yg - 0.2 : $dy2 + 0.5}]
+                box values [um [expr {$dx1 - 0.5}]] [um $ya] [um [expr {$dx2 + 0.5}]] [um $yb]
+                erase [string index $kind 0]diff,[string index $kind 0]diffc,$gate,locali,viali,metal1
+                paintbox poly $gx1 $gy1 $gx2 $gy2
             }
             set extent [layerbox]
             # Keep the free slots between the drains of a front unit whose gate is at the back
@@ -171,19 +199,30 @@ proc unit {kind w l nf front {back 0}} {
 proc orientation {fx fy} {dict get {1,1 0 -1,1 h 1,-1 v -1,-1 180} $fx,$fy}
 
 # Size a row's units and set them side by side, mirrored east of the axis at x = 0
-proc row {devname countname front back list} {
+proc row {devname countname front back list {series {}}} {
     upvar 1 $devname dev $countname count
     global gaps
     set sizes {}
     foreach u $list {
         if {$u in {| -}} {lappend sizes $u; continue}
+        # Size a named dummy as one finger of that device, and a stripe as that finger's poly
+        if {[string match -?* $u]} {
+            lassign $dev([string range $u 1 end]) kind W L nf
+            lappend sizes [list $kind [expr {double($W) / $nf}] $L 1 0 0 0]
+            continue
+        }
+        if {[string match ~?* $u]} {
+            lassign $dev([string range $u 1 end]) kind W L nf
+            lappend sizes [list $kind [expr {double($W) / $nf}] $L 1 0 0 0 1]
+            continue
+        }
         lassign $dev($u) kind W L nf
         if {[string match res* $kind]} {
-            lappend sizes [list $kind $W [expr {double($L) / $nf}] $nf [expr {$u in $front}] 0]
+            lappend sizes [list $kind $W [expr {double($L) / $nf}] $nf [expr {$u in $front}] 0 0]
         } else {
             if {$nf % $count($u)} {error "$u: $nf fingers do not split into $count($u) units"}
             lappend sizes [list $kind [expr {double($W) / $nf}] $L [expr {$nf / $count($u)}] [expr {$u in $front}] \
-                [expr {$u in $back}]]
+                [expr {$u in $back}] [expr {$u in $series}]]
         }
     }
     # Give a dummy one finger of its nearest device
@@ -191,7 +230,7 @@ proc row {devname countname front back list} {
         for {set d 1} {[lindex $sizes $i] eq "-"} {incr d} {
             foreach j [list [expr {$i - $d}] [expr {$i + $d}]] {
                 set s [lindex $sizes $j]
-                if {[llength $s] == 6} {lset sizes $i [lreplace $s 3 5 1 0 0]; break}
+                if {[llength $s] == 7} {lset sizes $i [lreplace $s 3 6 1 0 0 0]; break}
             }
         }
     }
@@ -218,13 +257,16 @@ proc row {devname countname front back list} {
 }
 
 # Build a group's cell. Between rows runs a channel of metal3 tracks, one a net for each row.
-# Metal2 risers go from pins to tracks or to the ring, and metal4 trunks join a net's tracks.
+# Metal2 risers go from pins to tracks or to the ring, and metal4 trunks join a net's tracks. A
+# channel's tracks follow the order of their pins, unless the group orders its nets.
 proc group {name spec} {
     global subckt shapes pitch track riser ringin ringout groupinfo
     set shapes {}
     foreach {u kind W L nf nets} $subckt([dict get $spec subckt]) {set dev($u) [list $kind $W $L $nf $nets]}
     set rows [dict get $spec rows]
     set back [expr {[dict exists $spec back] ? [dict get $spec back] : {}}]
+    set series [expr {[dict exists $spec series] ? [dict get $spec series] : {}}]
+    set order [expr {[dict exists $spec order] ? [dict get $spec order] : {}}]
     foreach {ring orient list} $rows {foreach u $list {if {[info exists dev($u)]} {incr count($u)}}}
     set n [expr {[llength $rows] / 3}]
 
@@ -233,7 +275,7 @@ proc group {name spec} {
     foreach {ring orient list} $rows {
         set ringname($r) $ring
         set fy($r) [expr {$orient eq "S" ? -1 : 1}]
-        set units($r) [row dev count [dict get $spec front] $back $list]
+        set units($r) [row dev count [dict get $spec front] $back $list $series]
         set box($r) {1e9 1e9 -1e9 -1e9}
         set pins($r) {}
         set shields($r) {}
@@ -241,7 +283,7 @@ proc group {name spec} {
             lassign $e u info ux fx
             lassign $info cell extent upins uinfo
             set box($r) [unionbox $box($r) [movebox $extent $ux 0 $fx $fy($r)]]
-            if {$u eq "-"} continue
+            if {[string index $u 0] in {- ~}} continue
             if {[lindex $uinfo 0] eq "mos"} {
                 lassign $uinfo kind p dy2 yg slots
                 foreach x $slots {
@@ -310,7 +352,7 @@ proc group {name spec} {
     set y 0.0
     for {set r 0} {$r <= $n} {incr r} {
         set k 0
-        foreach t [lsort -index 0 -decreasing $tracks($r)] {
+        foreach t [lsort -index 0 -decreasing [lsort -command [list byorder $order] $tracks($r)]] {
             set ty($r,$t) [expr {$y - [incr k] * $pitch}]
         }
         if {$k || ($r > 0 && $r < $n)} {set y [expr {$y - ($k + 1) * $pitch}]}
@@ -348,14 +390,20 @@ proc group {name spec} {
                 claim m4 $top {*}[movebox [lindex $uinfo 2] $ux $uy $fx $fy($r)]
                 claim m4 $bottom {*}[movebox [lindex $uinfo 3] $ux $uy $fx $fy($r)]
             }
-            # Short a dummy to the ring on its side
-            if {$u eq "-"} {
+            # Short a dummy or a stripe to the ring on its side
+            if {[string index $u 0] in {- ~}} {
                 lassign $uinfo kind p dy2 yg
                 set xs [expr {$p / 2.0 + 0.115}]
                 paintbox m1 {*}[movebox [list -$xs [expr {$dy2 - 0.29}] $xs [expr {$yg + 0.115}]] $ux $uy $fx $fy($r)]
                 set side [lindex $rings $inring($r) 3 [expr {$ux > 0}]]
                 set yb [expr {$uy + $fy($r) * $yg}]
                 paintbox m1 $ux [expr {$yb - 0.115}] $side [expr {$yb + 0.115}]
+                # Fill the notch that a narrow unit's strap leaves under the ring's port via, which
+                # sits at the height of the ring's first row
+                set notch [expr {abs($yb - $uy) - 0.245}]
+                if {[lindex $rings $inring($r) 0] == $r && $notch > 0 && $notch < 0.14} {
+                    paintbox m1 [expr {$side - 0.18}] $uy [expr {$side + 0.18}] $yb
+                }
             }
         }
     }
@@ -439,6 +487,7 @@ proc group {name spec} {
             set fewest ""
             foreach xt [lsort -real -unique [concat $tx($a) $tx($b)]] {
                 if {![fits m4 $net [expr {$xt - 0.21}] [expr {$yb - 0.21}] [expr {$xt + 0.21}] [expr {$ya + 0.21}]] ||
+                    [notch m4 $net [expr {$xt - 0.2}] [expr {$yb - 0.2}] [expr {$xt + 0.2}] [expr {$ya + 0.2}]] ||
                     ![fits m3 $net [expr {$xt - 0.21}] [expr {$ya - 0.21}] [expr {$xt + 0.21}] [expr {$ya + 0.21}]] ||
                     ![fits m3 $net [expr {$xt - 0.21}] [expr {$yb - 0.21}] [expr {$xt + 0.21}] [expr {$yb + 0.21}]]} continue
                 set crossed 0
@@ -448,6 +497,25 @@ proc group {name spec} {
                     if {$xt > [tcl::mathfunc::min {*}$xs] - 0.5 && $xt < [tcl::mathfunc::max {*}$xs] + 0.5} {incr crossed}
                 }
                 if {$fewest eq "" || $crossed < $fewest} {lassign [list $xt $crossed] x fewest}
+            }
+            # Failing that, take the free place nearest the middle of the risers, on the track pitch
+            if {$x eq ""} {
+                set xs [concat $tx($a) $tx($b)]
+                set x1 [tcl::mathfunc::min {*}$xs]
+                set x2 [tcl::mathfunc::max {*}$xs]
+                set xm [expr {round(($x1 + $x2) / 2.0 / $pitch) * $pitch}]
+                for {set k 0} {$xm - $k * $pitch >= $x1 - $pitch || $xm + $k * $pitch <= $x2 + $pitch} {incr k} {
+                    foreach xt [list [expr {$xm - $k * $pitch}] [expr {$xm + $k * $pitch}]] {
+                        if {[fits m4 $net [expr {$xt - 0.21}] [expr {$yb - 0.21}] [expr {$xt + 0.21}] [expr {$ya + 0.21}]] &&
+                            ![notch m4 $net [expr {$xt - 0.2}] [expr {$yb - 0.2}] [expr {$xt + 0.2}] [expr {$ya + 0.2}]] &&
+                            [fits m3 $net [expr {$xt - 0.21}] [expr {$ya - 0.21}] [expr {$xt + 0.21}] [expr {$ya + 0.21}]] &&
+                            [fits m3 $net [expr {$xt - 0.21}] [expr {$yb - 0.21}] [expr {$xt + 0.21}] [expr {$yb + 0.21}]]} {
+                            set x $xt
+                            break
+                        }
+                    }
+                    if {$x ne ""} break
+                }
             }
             if {$x eq ""} {error "$name: no room for a trunk of $net"}
             via $net m3 $x $ya
@@ -491,6 +559,15 @@ proc group {name spec} {
         subckt [dict get $spec subckt]]
     puts "$name: [format {%.1f x %.1f um} [expr {[lindex $bbox 2] - [lindex $bbox 0]}] \
         [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]"
+}
+
+# Put the tracks of the nets that a group orders first, in that order, and the others after them
+proc byorder {order a b} {
+    set i [lsearch -exact $order [lindex $a 1]]
+    set j [lsearch -exact $order [lindex $b 1]]
+    if {$i < 0} {set i [llength $order]}
+    if {$j < 0} {set j [llength $order]}
+    expr {$i - $j}
 }
 
 proc bytrack {tyname a b} {
@@ -562,6 +639,26 @@ proc lane {net x insts {tobus 0}} {
         dict lappend busx $net $x
     }
     topwire $net m4 $x [tcl::mathfunc::max {*}$ys] $x [tcl::mathfunc::min {*}$ys]
+}
+
+# Drop vias where a net's top-cell metal3 crosses its metal4, one where two stubs merge
+proc crossvias {} {
+    global topwires
+    set vias {}
+    foreach a [lsearch -all -inline -index 1 $topwires m3] {
+        lassign $a net layer x1 y x2
+        foreach b [lsearch -all -inline -index 1 $topwires m4] {
+            lassign $b other layer x y1 x y2
+            if {$other ne $net || $x < min($x1, $x2) || $x > max($x1, $x2) || $y < min($y1, $y2) || $y > max($y1, $y2)} {
+                continue
+            }
+            set near 0
+            foreach v $vias {if {abs([lindex $v 0] - $x) < 0.01 && abs([lindex $v 1] - $y) < 0.5} {set near 1}}
+            if {$near} continue
+            via $net m3 $x $y
+            lappend vias [list $x $y]
+        }
+    }
 }
 
 # Label a net on top-cell metal3, as a port when it has an index

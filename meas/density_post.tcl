@@ -9,7 +9,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_XIN} {
         exit 1
     }
 }
-set skip 96
+set skip 64
 set count 256
 
 # Count the ones after the settling clocks

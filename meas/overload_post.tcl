@@ -10,8 +10,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
     }
 }
 
-# Skip 64 clocks at zero, 64 in overload and 32 settling at +0.5 of full scale
-set skip 160
+# Skip 32 clocks at zero, 64 in overload and 32 settling at +0.5 of full scale
+set skip 128
 set count 256
 set xin 0.5
 

@@ -134,6 +134,11 @@ module dsm_model (
         real inverse;
         low = 10.0 ** (-int1_gain_low_db / 20.0);
         high = 10.0 ** (-int1_gain_high_db / 20.0);
+
+        // Hold 1/A flat where the block runs read more gain at the higher level
+        // Gains near 140 dB are below the block runs' resolution, and a law whose 1/A falls with
+        // level has no physical cause.
+        if (high < low) high = low;
         inverse = low + (high - low) * (level * level - int1_level_low_v * int1_level_low_v)
                   / (int1_level_high_v * int1_level_high_v - int1_level_low_v * int1_level_low_v);
         if (inverse < 1e-12) inverse = 1e-12;
