@@ -138,10 +138,12 @@ quit
 .end"
 close $channel
 
-# Resonator gain at this corner from its own block run, for the offset estimate
+# Resonator gain and charge ratio at this corner from their own block run, for the offset estimate
 if {[catch {
     blocks::resonator_deck [file join $directory resonator.sp]
-    set resonator [blocks::resonator_gain [blocks::run resonator]]
+    set results [blocks::run resonator]
+    set resonator [blocks::resonator_gain $results]
+    set offset::b1 [blocks::resonator_b1 $results]
 } message]} {
     puts stderr "cal_transistor: resonator block run: $message"
     exit 1

@@ -210,10 +210,14 @@ proc reached {session} {
 }
 
 if {[catch {
-    # Resonator gain of this sample, for the offset estimate
+    # Resonator gain and charge ratio of this sample, for the offset estimate
+    # The drawn b1 sits about 0.6 % above 0.25, which would scale the integrator term of every
+    # window's estimate and move it by up to 0.4 mV.
     blocks::resonator_deck [file join $directory resonator.sp]
-    set resonator [blocks::resonator_gain [blocks::run resonator]]
-    puts [format "trim: resonator gain g %.4e" $resonator]
+    set results [blocks::run resonator]
+    set resonator [blocks::resonator_gain $results]
+    set offset::b1 [blocks::resonator_b1 $results]
+    puts [format "trim: resonator gain g %.4e, charge ratio b1 %.5f" $resonator $offset::b1]
 
     # Offset against code, one window per bit, and code 63 when the span's ends are asked for
     set codes {0 1 2 4 8 16 32}
