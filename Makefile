@@ -20,7 +20,7 @@ cases:
 
 # Drawn blocks, each from its script, and their pictures
 # Magic exits with 0 after a script fails, so the GDS is removed first and looked for after.
-LAYOUTS := ota1 sc_int1 comparator
+LAYOUTS := ota1 sc_int1 trim_dac comparator
 
 layout: $(LAYOUTS:%=layout-%)
 

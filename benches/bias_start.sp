@@ -15,8 +15,19 @@ VS1 ib1 d1 0
 XD1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VS2 ib2 d2 0
 XD2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VS3 d3 itrim 0
-XD3 d3 d3 vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ the trim DAC's reference diode
+
+* trim DAC at code 32 as the trim reference's load, sensed, its pins through 1 kOhm
+VS3 iref itrim 0
+XTRIM vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 iref dout dout trim_dac
+RT5 vdd trim5 1k
+RT4 trim4 0 1k
+RT3 trim3 0 1k
+RT2 trim2 0 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+
+* trim outputs into the first OTA's drain level, rising with the supply
+VDOUT dout 0 PWL(0 0 {tramp} 0.36)
 
 * sampling and CMFB capacitor loads
 XCS1 vcmx 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5

@@ -40,8 +40,10 @@ CBS bs 0 0.5p
 CVCM vcm 0 1p
 
 .save i(vdd) i(vrefp) i(vrefn)
-* Damped trapezoidal steps, so that the latch nodes do not ring between time points, and the KLU solver
-.option xmu=0.4 klu
+* Damped trapezoidal steps, so that the latch nodes do not ring between time points, the KLU solver,
+* and device bypass, which keeps a transistor's last evaluation while its terminals move less than
+* the Newton tolerance; the trim DAC and the bias are static (runs/timestep_modulator.csv)
+.option xmu=0.4 klu bypass=1
 .tran 5n {tto + 10n} 0 50n
 
 .control

@@ -12,7 +12,14 @@ VREFN refn 0 0.5
 * bias and VCM from bias_gen, the first OTA's bias line on its diode
 XBIAS vdd 0 refp refn vcm vcmx ib1 ib itrim bias_gen
 XIB1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first OTA's bias diode
-XTRIM vdd itrim itrim vdd sky130_fd_pr__pfet_01v8 W=9 L=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ trim DAC's reference diode
+XTRIM vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 itrim dout dout trim_dac $ trim DAC at code 32 as the trim reference's load
+RT5 vdd trim5 1k
+RT4 trim4 0 1k
+RT3 trim3 0 1k
+RT2 trim2 0 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+VDOUT dout 0 0.36 $ the first OTA's drain level
 
 VP1 p1 0 {ph1}
 VP1B p1b 0 {vdd-ph1}

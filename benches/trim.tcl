@@ -14,7 +14,7 @@ set directory $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 set period 976.5625e-9
 set start 1e-6
-set startup 64
+set startup 32
 set settle 8
 set count 24
 set window [expr {$settle + $count}]

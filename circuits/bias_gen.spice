@@ -40,7 +40,7 @@ XCM1 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=36 $ decap, 5.2 pF, 250 ns with t
 XCM2 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=36
 
 * trim reference, REFP - REFN forced across 18 core units
-* With the nine reference fingers of trim_dac this sets the span at the input to about 24 mV at tt,
+* With the nine reference stacks of trim_dac this sets the span at the input to about 24 mV at tt,
 * 4 % higher at ss_cold and 6 % lower at ff_hot.
 XMPT TT VPB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half a unit for the tail
 XMPT1 TA FORCE TT VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ low threshold for inputs at 0.5 V, 16 um2 for a force offset near 4 mV

@@ -291,3 +291,44 @@ runs of the model's equations before the change was built.
      - Minor
      - g = 4.0e-4 puts it at fclk sqrt(g a2)/(2 pi) = 2.31 kHz.
      - ``resonator_g`` at tt.
+
+Review of the drawn-core and chopped-mode plans
+-----------------------------------------------
+
+The plans for the drawn first stage and the chopped mode were read against the built circuits, the
+calibration logic, the model and the measured CI times, without simulation. The items of the
+chopped mode (D1 to D3, D6 and D7) belong to that mode and are listed with it when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - The built sc_int1 had the MIM's top plate, the kit's first terminal, on LP and OUTP, so the
+       bottom plate's parasitic of about 1 % of C hung on the summing node, and LVS checks plate
+       order.
+     - Minor
+     - The top plates of Cs1, Ci1 and the T's output unit sit on the summing-node side, in the
+       schematic and in ``layout/sc_int1.tcl``.
+     - LVS of sc_int1 in ``signoff/sc_int1.toml`` and ``signoff/dsm.toml``.
+   * - D5
+     - 0.1 fF from the resonator T's input node to its output node or to the summing node moves g
+       by about 3 %.
+     - Minor
+     - The T is drawn in an array of its own, its input node kept away from the right plates and
+       the summing nodes. The extraction gives 0.008 fF from GLP to GRP (0.25 % of g) and none from
+       GLP to either summing node.
+     - ``resonator_g`` at every corner and ``resonator_g_cold_samples``, extracted.
+   * - D8
+     - W = 1 um, L = 20 um units gave sigma(MSB-step DNL) of about 0.06 LSB, so 0.1 LSB on eight
+       samples passed about half the time.
+     - Minor
+     - Each unit is two W = 2 um, L = 20 um fingers in series (the kit's models end at L = 20 um),
+       sigma 0.031 LSB over 120 seeds on the schematic, drawn in a common-centroid array with each
+       bit's stacks spread about the centre.
+     - ``trim_msb_dnl`` in ``signoff/trim_dac.toml``, the DC bench of the drawn DAC on eight samples.

@@ -1,6 +1,7 @@
 # Bench run times and CPU from one signoff run's folder
 #
-# tclsh runs/bench_times.tcl FOLDER COMMIT CI_SECONDS CI_CPU_SECONDS CPU_RECORD CI_COMMAND CONDITIONS > runs/bench_times.csv
+# tclsh runs/bench_times.tcl FOLDER COMMIT CI_SECONDS CI_CPU_SECONDS CPU_RECORD CI_COMMAND CONDITIONS \
+#     T_REF_SECONDS T_REF_CPU_SECONDS CORES > runs/bench_times.csv
 # FOLDER is a signoff run's folder (build/signoff/dsm from .ci/run). A run starts when signoff
 # writes its first command line (run.log.cmd for a deck, command.log.cmd for a command bench) and
 # ends at the last file written in its folder, so a post script's time is counted and a run's wait
@@ -8,15 +9,22 @@
 # runs/cpu_sampler.tcl wrote during the same run: a bench's CPU is the user plus system time of the
 # processes that ran in its run folders. The planted faults' runs follow the benches, and the last
 # row is the whole .ci/run, whose time, CPU (user plus system of every process, from time) and
-# command are given.
+# command are given. Then come t_ref, the reference density run measured alone on the same machine,
+# and the ratio of the whole run's CPU to it, the figure that the CPU budget bounds.
 
 package require math::statistics
 
-if {[llength $argv] != 7} {
-    puts stderr "usage: tclsh runs/bench_times.tcl FOLDER COMMIT CI_SECONDS CI_CPU_SECONDS CPU_RECORD CI_COMMAND CONDITIONS"
+if {[llength $argv] != 10} {
+    puts stderr "usage: tclsh runs/bench_times.tcl FOLDER COMMIT CI_SECONDS CI_CPU_SECONDS CPU_RECORD CI_COMMAND CONDITIONS T_REF_SECONDS T_REF_CPU_SECONDS CORES"
     exit 2
 }
-lassign $argv folder commit ci_seconds ci_cpu cpu_record ci_command conditions
+lassign $argv folder commit ci_seconds ci_cpu cpu_record ci_command conditions tref_seconds tref_cpu cores
+foreach value [list $ci_seconds $ci_cpu $tref_seconds $tref_cpu $cores] {
+    if {![string is double -strict $value] || $value <= 0} {
+        puts stderr "bench_times: '$value' is not a positive number"
+        exit 1
+    }
+}
 set spec [file join $folder spec]
 if {![file isdirectory $spec]} {
     puts stderr "bench_times: $spec is not a folder"
@@ -113,4 +121,11 @@ foreach fault [lsort [glob -nocomplain -types d -directory [file join $folder fa
     }
 }
 puts [join [list ".ci/run whole" 1 $ci_seconds $ci_seconds "" $ci_cpu $commit \
-    [field $ci_command] [field $conditions]] ,]
+    [field $ci_command] [field "$conditions; $cores cores"]] ,]
+
+# Reference run and the ratio of the whole run's CPU to it
+set reference "signoff sim signoff/dsm.toml density --corner tt --at xin=0.5"
+puts [join [list "t_ref" 1 $tref_seconds $tref_seconds "" $tref_cpu 071e68a [field $reference] \
+    [field "clean checkout of 071e68a, alone on the same machine, $cores cores"]] ,]
+puts [join [list "CI CPU over t_ref" 1 "" "" "" [format %.1f [expr {$ci_cpu / double($tref_cpu)}]] $commit \
+    [field "cpu_s holds the ratio of the .ci/run row's CPU to t_ref's"] [field "$cores cores; at most 30"]] ,]
