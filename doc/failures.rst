@@ -582,3 +582,54 @@ What is left there is the first OTA's own noise in phase 2 (input pair, boost am
 about two thirds of that phase) and its flicker, which a redrawn first OTA or the chopped first
 stage of the specification's later work would have to lower, and the sampled noise of the 2 pF
 capacitors, which the specification fixes.
+
+Resonator reset switches slow and cold
+--------------------------------------
+
+The crossing record at commit 9c3b458 read g = 4.335e-4 on sample 2 at ss_cold, against 4.165e-4
+nominal and the row's 4.5e-4. The resonator bench on the schematic at ss_cold, 8 samples, read g
+from 3.83e-4 to 4.93e-4 (sample 4 failed the row) and left the right plates up to 50.6 mV from VCMX
+at the end of phase 1 and up to 17 mV from the summing node at the end of phase 2. The T's
+switches XGXP, XGRP and XGSP were standard-threshold and 0.42 um wide, passing 0.75 V from a 1.71 V
+gate with body bias, so they did not settle within the phase. A right plate left e from VCMX adds
+15/16 Cu e of charge, and where e follows V2 the error enters g. The switches are now low-threshold
+at the same width, and the resonator bench reads both right plates at the end of every phase. On
+the drawn sc_int1 at ss_cold the 8 samples read g from 4.24e-4 to 4.39e-4 and the right plates at
+most 1.2 uV from VCMX (``signoff sim signoff/dsm.toml resonator --corner ss_cold --samples 8``,
+working tree after commit 4299749 with sc_int1 and the comparator extracted). The rows
+``resonator_reset`` and ``resonator_reset_cold_samples`` bound that distance at 50 uV, which moves
+g by at most 0.4 %.
+
+Trim windows read b1 as 0.25
+----------------------------
+
+With sc_int1 drawn (working tree after commit 4299749), ``signoff sim signoff/dsm.toml trim --corner tt --samples 2`` read the table's
+windows up to 0.5 mV off their neighbours (code 1 above code 0 on one sample), an MSB-step DNL of
+-2.9 and +3.0 LSB, and a span of 20.1 and 20.9 mV, under the trim_span row's 21.6 mV. The window
+estimate divides the first integrator's move by b1 = 0.25, while the drawn capacitors give 0.2514:
+Magic adds the plate-to-plate capacitance of each unit, 4.3 % of a 2 pF unit, and the summing node
+carries 100 fF of wiring. The integrator term is up to FS/N, about 67 mV in a 24-clock window, so
+0.6 % of it is 0.4 mV. The trim bench now takes b1 from its own resonator run, which reads it from
+a 1.2 V input step, and the same two samples read spans of 21.8 and 22.7 mV and MSB-step DNL of
++0.17 and -0.41 LSB. The first try at the fix moved the windows 32 clocks later instead, which
+changed nothing.
+
+Looser time steps in the whole modulator
+----------------------------------------
+
+The whole-modulator transients are the larger part of CI's CPU, and most of a clock's 110 to 150
+time points fall within 50 ns of its two edges. ``runs/timestep_modulator.csv`` holds the settings
+tried on the density deck at tt, 320 clocks, with the comparator drawn. A truncation tolerance of
+10 read 209 ones at +0.5 of full scale against 192, a tolerance of 15 read the right counts, and
+20 stopped both runs: BS sat between the rails when it was read. The comparator had not decided
+through the whole of phase 1 on 16 to 21 clocks, at inputs up to 13.5 mV, and decided at the
+falling clock edge instead. With damped trapezoidal steps of more than a few regeneration time
+constants the integration holds the StrongARM at its balance point, and a larger truncation
+tolerance lets the steps grow that far before the decision has grown. Undamped trapezoidal steps
+(xmu 0.5) stopped a run at a tolerance of 20 too. The counts were not monotonic in the tolerance,
+so no looser setting could be shown safe with a few runs. Device bypass changed no count: the
+density deck with and without it read the same ones at tt and ss_cold and both signs, with the
+same time points, in about two thirds of the time once the trim DAC was drawn
+(``signoff sim`` on scratch copies of the deck in a copy of the tree committed as 321e6c8). The
+density, overload and idd decks use it. The trim bench does not: its windows moved by up to 0.1 mV
+with bypass, as large as their own scatter.

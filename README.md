@@ -168,24 +168,43 @@ needs, runs `make build` (which draws the layout) and `make test`, and prints `s
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in `signoff/pending`, each with its figure and reason.
 
-## First OTA layout
+## Drawn blocks
 
-`layout/ota1.tcl` is a Magic script that places the kit's own device generators (the `sky130::`
-procedures of the kit's Magic Tcl library) for every device of `circuits/ota1.spice`, its four boost
-integrators, common-mode feedback and drain references included, and wires them with straight
-segments that the script places itself. The input pair is a two-dimensional common centroid inside
-a guard ring with the tail beside it, the cascode and load pairs are interdigitated with dummies at
-the ends of each row, the four boost integrators are drawn alike and placed symmetrically, and the
-boost integrators' summing nodes are screened from the clock lines and the sampling plates.
-`make layout` writes `build/layout/ota1.gds` (never committed) and `doc/ota1_layout.png`.
+Four blocks are drawn, each by one Magic script under `layout/` that places the kit's own device
+generators (the `sky130::` procedures of the kit's Magic Tcl library) for every device of its
+schematic and wires them with straight segments. The scripts share the drawing procedures of
+`layout/draw.tcl`: units split from a device's fingers, rows with guard rings and dummies, metal3
+channels with a track a net, metal2 risers, metal4 trunks and mirrored placement. `make layout`
+writes `build/layout/CELL.gds` (never committed) and `doc/CELL_layout.png` for each.
+
+| Block | Area | Matching as drawn |
+|---|---|---|
+| ota1, first OTA with its boost integrators and CMFB | 25,133 um2 | input pair in a two-dimensional common centroid, cascode and load pairs interdigitated with dummies, the four boost integrators alike and placed symmetrically, their summing nodes screened from the clocks and the sampling plates |
+| sc_int1, first integrator's capacitors, switches and resonator branch | 52,629 um2 | Cs1 and Ci1 as one row of ten 2 pF units and a dummy, each side's centroid at the centre; the resonator T's 32 units in an array of their own, its input node kept away from the right plates and the summing nodes (0.008 fF to GRP); switches and clock lines mirrored between the sides; MIM top plates on the summing-node side |
+| trim_dac, six-bit trim DAC | 48,534 um2 | 77 unit stacks (63 of the bits, 9 of the reference, 5 of the cascode bias) in 11 rows of 7, point-symmetric about the centre stack, with poly-stripe dummies at the row ends; one cascode a bit and the steering beside the array |
+| comparator, StrongARM with SR latch | 3,852 um2 | two mirrored halves about the centre line, each with its input device, cross-coupled pair, precharge devices, regeneration capacitor and first inverter, the tail on the axis, the latch and buffers apart |
 
 ![First OTA layout](doc/ota1_layout.png)
+![First integrator layout](doc/sc_int1_layout.png)
+![Trim DAC layout](doc/trim_dac_layout.png)
+![Comparator layout](doc/comparator_layout.png)
 
-`signoff/ota1.toml` signs off the drawn OTA: the kit's KLayout DRC deck and Magic's rules, LVS
-against `circuits/ota1.spice`, and the `ota1_stb` bench on the extracted netlist at every corner.
-`signoff/dsm.toml` gives ota1 the same layout, so every bench that contains the first OTA runs on
-its extracted netlist. A planted layout slip, the gates of the two NMOS cascodes' boost integrators
-crossed (`tests/faults/layout_boost_gates_crossed.patch`), is caught by LVS.
+Each drawn block has a configuration of its own (`signoff/ota1.toml`, `signoff/sc_int1.toml`,
+`signoff/trim_dac.toml`, `signoff/comparator.toml`) with the kit's KLayout DRC deck and Magic's rules,
+LVS against its schematic and one row on the block alone: the first OTA's phase margin, the
+resonator gain g, the trim DAC's MSB-step DNL at DC on eight mismatch samples
+(`benches/trim_dac.sp`), and the comparator's decision time. `signoff/dsm.toml` gives the four
+blocks the same layouts, so every bench of the modulator runs on their extracted netlists, and the
+other five blocks stay hand-written schematics with estimated wire loads. Two planted layout slips
+are caught by LVS: the gates of the two NMOS cascodes' boost integrators crossed
+(`tests/faults/layout_boost_gates_crossed.patch`) and the resonator branch wired uncrossed in the
+layout alone (`tests/faults/layout_resonator_uncrossed.patch`).
+
+The trim DAC's unit is two W = 2 um, L = 20 um fingers in series, because the kit's models end at
+L = 20 um and the architecture's sigma(MSB-step DNL) of 0.035 LSB needs L = 40 um: a DC run over
+120 seeds on the schematic gives 0.031 LSB. Its 186 extracted devices, against 53 in the old
+schematic, cost every bench that holds the DAC about a third more time, which device bypass in the
+whole-modulator benches takes back.
 
 ## Model
 
