@@ -26,10 +26,10 @@ proc check {name script expected} {
 
 # Known bitstreams
 check "high record counts 192 ones" {
-    density::count_ones [density::read_table $cases/density_high.txt] v(clk) v(bs) 1.8 96 256
+    density::count_ones [density::read_table $cases/density_high.txt] v(clk) v(bs) 1.8 64 256
 } 192
 check "low record counts 64 ones" {
-    density::count_ones [density::read_table $cases/density_low.txt] v(clk) v(bs) 1.8 96 256
+    density::count_ones [density::read_table $cases/density_low.txt] v(clk) v(bs) 1.8 64 256
 } 64
 check "high record meets +0.5 FS" {
     format %.9f [density::density_error 192 256 0.5]
@@ -52,7 +52,7 @@ check "worst of nothing fails" {density::worst {}} "error: *"
 
 # Bad records
 check "truncated record fails" {
-    density::count_ones [density::read_table $cases/density_truncated.txt] v(clk) v(bs) 1.8 96 256
+    density::count_ones [density::read_table $cases/density_truncated.txt] v(clk) v(bs) 1.8 64 256
 } "error: *"
 check "garbled record fails" {
     density::read_table $cases/density_garbled.txt
@@ -61,10 +61,10 @@ check "missing record fails" {
     density::read_table $cases/no_such_record.txt
 } "error: *cannot read*"
 check "half-level bit fails" {
-    density::count_ones [density::read_table $cases/density_midlevel.txt] v(clk) v(bs) 1.8 96 256
+    density::count_ones [density::read_table $cases/density_midlevel.txt] v(clk) v(bs) 1.8 64 256
 } "error: *neither 0 nor 1*"
 check "missing column fails" {
-    density::count_ones [density::read_table $cases/density_high.txt] v(clk) v(bit) 1.8 96 256
+    density::count_ones [density::read_table $cases/density_high.txt] v(clk) v(bit) 1.8 64 256
 } "error: *no column*"
 
 # Offset windows on an ideal loop of known input

@@ -6,7 +6,7 @@
 
 set period 976.5625e-9
 set vdd 1.8
-set clocks 353
+set clocks 321
 
 # Write a record in ngspice's wrdata layout, one bit a clock
 proc write_record {path bits {bit_level {}}} {
@@ -31,17 +31,17 @@ proc write_record {path bits {bit_level {}}} {
     close $channel
 }
 
-# Ones from clock 160 to the end: 192 of the 256 counted after 96
+# Ones from clock 128 to the end: 192 of the 256 counted after 64
 set high {}
 for {set clock 0} {$clock < $clocks} {incr clock} {
-    lappend high [expr {$clock >= 160}]
+    lappend high [expr {$clock >= 128}]
 }
 write_record density_high.txt $high
 
-# Ones only from clock 96 to 159 and 288 on: 64 of the 256 counted, odd clocks only elsewhere
+# Ones only from clock 64 to 127: 64 of the 256 counted, odd clocks only before them
 set low {}
 for {set clock 0} {$clock < $clocks} {incr clock} {
-    lappend low [expr {($clock >= 96 && $clock < 160) ? 1 : ($clock < 96 ? $clock % 2 : 0)}]
+    lappend low [expr {($clock >= 64 && $clock < 128) ? 1 : ($clock < 64 ? $clock % 2 : 0)}]
 }
 write_record density_low.txt $low
 
