@@ -110,8 +110,9 @@ CBS bs 0 0.5p
 CVCM vcm 0 1p
 
 .save [join [concat $columns $pins]]
-* Damped trapezoidal steps, so that the latch nodes do not ring between time points, and the KLU solver
-.option xmu=0.4 klu
+* Damped trapezoidal steps, so that the latch nodes do not ring between time points, the KLU solver,
+* and device bypass for the static trim DAC and bias (runs/timestep_modulator.csv)
+.option xmu=0.4 klu bypass=1
 .tran 5n [expr {$start + $clocks * $period}] 0 50n
 .end"
     close $channel

@@ -631,5 +631,11 @@ so no looser setting could be shown safe with a few runs. Device bypass changed 
 density deck with and without it read the same ones at tt and ss_cold and both signs, with the
 same time points, in about two thirds of the time once the trim DAC was drawn
 (``signoff sim`` on scratch copies of the deck in a copy of the tree committed as 321e6c8). The
-density, overload and idd decks use it. The trim bench does not: its windows moved by up to 0.1 mV
-with bypass, as large as their own scatter.
+density, overload, idd and trim decks use it, and so do the first-integrator block runs at reltol
+1e-5 (gain and step). On two trim samples bypass moved the table's windows by up to 0.1 mV, within
+their own scatter, and the search chose the same code on one sample and the neighbouring code on
+the other; the int1_gain bench reruns its last clocks at reltol 1e-6 without bypass, which bounds
+what bypass costs there. The drawn blocks still made a whole-modulator clock about 1.4 times as
+long as before with bypass, and 2 times without (``runs/timestep_modulator.csv``, the first 96
+clocks at tt): the trim DAC's 186 extracted devices cost 20 %, the first integrator's extraction 12 %
+and the comparator's 4 %.
