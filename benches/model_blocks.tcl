@@ -10,10 +10,10 @@ namespace eval blocks {
     # Set the transient block runs' tolerances
     # The gain and step runs read microvolts at the summing nodes, so they keep the Newton
     # tolerance of the int1_gain bench and loosen the truncation tolerances, which mostly set the
-    # step at the clock edges. Device bypass skips the static trim DACs and bias; the int1_gain
-    # bench's rerun at reltol 1e-6 without it checks what it costs in accuracy. The resonator run reads millivolts of drift at the default reltol,
+    # step at the clock edges. They run without device bypass, which raised the int1_gain bench's
+    # clock-to-clock wander at tt from 0.0003 to 0.12 uV. The resonator run reads millivolts of drift at the default reltol,
     # within 1 % of reltol=1e-5 (runs/timestep_gain.csv).
-    variable options "reltol=1e-5 chgtol=1e-13 trtol=30 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu bypass=1"
+    variable options "reltol=1e-5 chgtol=1e-13 trtol=30 abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu"
     variable resonator_options "abstol=1e-14 vntol=1e-9 method=trap xmu=0.4 klu"
 
     # Gain runs' saved nodes and differences, and the tolerances that check their convergence

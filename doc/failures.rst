@@ -631,11 +631,12 @@ so no looser setting could be shown safe with a few runs. Device bypass changed 
 density deck with and without it read the same ones at tt and ss_cold and both signs, with the
 same time points, in about two thirds of the time once the trim DAC was drawn
 (``signoff sim`` on scratch copies of the deck in a copy of the tree committed as 321e6c8). The
-density, overload, idd and trim decks use it, and so do the first-integrator block runs at reltol
-1e-5 (gain and step). On two trim samples bypass moved the table's windows by up to 0.1 mV, within
-their own scatter, and the search chose the same code on one sample and the neighbouring code on
-the other; the int1_gain bench reruns its last clocks at reltol 1e-6 without bypass, which bounds
-what bypass costs there. The drawn blocks still made a whole-modulator clock about 1.4 times as
+density, overload, idd and trim decks use it. On two trim samples bypass moved the table's windows
+by up to 0.1 mV, within their own scatter, and the search chose the same code on one sample and the
+neighbouring code on the other. The first-integrator block runs at reltol 1e-5 do not: with bypass
+the int1_gain bench's clock-to-clock wander at tt rose from 0.0003 to 0.12 uV, and its
+virtual-ground difference of 0.86 uV fell under ten times that floor, so the bench stopped (``.ci/run``
+on a clean clone of commit 0e39110). The drawn blocks still made a whole-modulator clock about 1.4 times as
 long as before with bypass, and 2 times without (``runs/timestep_modulator.csv``, the first 96
 clocks at tt): the trim DAC's 186 extracted devices cost 20 %, the first integrator's extraction 12 %
 and the comparator's 4 %.
