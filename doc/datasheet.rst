@@ -78,8 +78,9 @@ Pins
    * - BS
      - core
      - output
-     - Bitstream, 1 for a positive input. It changes 16.2 ns (ff_hot) to 33.3 ns (ss_hot) after CLK
-       rises, so sample it on CLK falling.
+     - Bitstream, 1 for a positive input. It changes 19.5 ns (ff_hot) to 38.9 ns (ss_hot) after CLK
+       rises, so sample it on CLK falling (``bs_after_clk_ns`` of the extracted comparator,
+       ``signoff run signoff/comparator.toml`` at 321e6c8).
    * - TRIM5..TRIM0
      - core
      - input

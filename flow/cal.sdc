@@ -16,9 +16,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # Budget the bitstream from the comparator
-# BS changes up to about 35 ns after CLK rises and is sampled on CLK falling, so it is launched on the
-# rising edge here and timed against the falling edge half a period later.
-set_input_delay -clock clk -max 35 [get_ports BS]
+# BS changes up to 38.9 ns after CLK rises (the drawn comparator at ss_hot) and is sampled on CLK
+# falling, so it is launched on the rising edge here with a 45 ns budget and timed against the
+# falling edge half a period later.
+set_input_delay -clock clk -max 45 [get_ports BS]
 set_input_delay -clock clk -min 0 [get_ports BS]
 
 # Budget the reset and the outputs at a fifth of the period

@@ -28,8 +28,9 @@ module dsm_cal (
     logic        bit_sample;
 
     // Sample the bitstream on the falling edge
-    // BS settles within about 35 ns of CLK rising, so the falling edge half a period later takes it
-    // with wide margin on either side, and the rising-edge logic below reads a stable flop.
+    // BS settles within the input budget of flow/cal.sdc after CLK rises, so the falling edge half a
+    // period later takes it with wide margin on either side, and the rising-edge logic below reads a
+    // stable flop.
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) bit_sample <= 1'b0;
         else        bit_sample <= BS;

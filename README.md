@@ -137,10 +137,12 @@ leaf blocks in `circuits/`.
 | CLK | input | 1.024 MHz clock |
 | TRIM5..TRIM0 | input | offset trim code; raising it lowers the ones-density |
 | CAL | input | high ties both inputs to VCM for calibration |
-| BS | output | bitstream; changes 16.2 ns (ff_hot) to 33.3 ns (ss_hot) after CLK rises, so sample it on CLK falling |
+| BS | output | bitstream; changes 19.5 ns (ff_hot) to 38.9 ns (ss_hot) after CLK rises, so sample it on CLK falling |
 | VCM | output | (REFP + REFN)/2, the common mode for the sensor amplifier |
 
-Full scale is REFP - REFN = 0.8 V differential, so the ones-density is (1 + vin/0.8 V)/2.
+BS's delays are the comparator bench's `bs_after_clk_ns` on the extracted comparator (`signoff run
+signoff/comparator.toml` at 321e6c8). Full scale is REFP - REFN = 0.8 V differential, so the
+ones-density is (1 + vin/0.8 V)/2.
 
 ## Commands
 
