@@ -311,7 +311,8 @@ checked for its residual offset against the specification's 0.5 mV, CAL_RANGE an
 (the worst residual of the DNL cases is 0.297 mV in the CI run at commit 4d871df). Then a reset
 test that drives every input unknown, floating and toggling in
 reset and counts unknown outputs after it. `flow/cal.tcl` takes the logic through Yosys and the
-stock OpenROAD flow for sky130_fd_sc_hd to a routed block (571 cells, 5902 um2), and times it with
+stock OpenROAD flow for sky130_fd_sc_hd to a routed block (571 cells, 5928 um2 in `signoff sim
+signoff/dsm.toml cal_flow` at df8785f), and times it with
 the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty, each loaded alone, with a
 5 % derate. `make cal-flow` runs it alone.
 
